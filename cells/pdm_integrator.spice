@@ -56,7 +56,10 @@ xmskp vss cor vtri vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.
 * far above the window, from vtri at vdd
 
 * integrating capacitor
-xc vtri vss cap_cmim w=115u l=115u
+xc1 vtri vss cap_cmim w=57.5u l=57.5u
+xc2 vtri vss cap_cmim w=57.5u l=57.5u
+xc3 vtri vss cap_cmim w=57.5u l=57.5u
+xc4 vtri vss cap_cmim w=57.5u l=57.5u
 * 20 pF with gate capacitance, sized for 100 kHz at tt
 
 .ends pdm_integrator

@@ -1,0 +1,11 @@
+# klayout -zz -r layout/snapshot.py -rd gds=GDS -rd png=PNG
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 900)
