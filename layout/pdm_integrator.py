@@ -14,68 +14,77 @@ LAYERS = {
 }
 
 PORTS = ["vdd", "vss", "itun", "vconst", "vtri", "slope", "slope_b"]
+NETLIST = globals().get("netlist", "cells/pdm_integrator.spice")
 
-# devices: name, model, finger width, length, fingers, drain, gate, source
-DEVICES = {
-    "xmt1c": ("nmos", 2.0, 1.0, 1, "itun", "itun", "tn"),
-    "xmt1": ("nmos", 1.0, 4.0, 1, "tn", "tn", "vss"),
-    "xmt2": ("nmos", 1.0, 4.0, 1, "tc", "tn", "vss"),
-    "xmt2c": ("nmos", 2.0, 1.0, 1, "tp", "itun", "tc"),
-    "xmt3": ("pmos", 2.0, 4.0, 1, "tp", "tp", "vdd"),
-    "xm4a": ("nmos", 10.0, 1.0, 5, "d4", "vtri", "s"),
-    "xm4b": ("nmos", 10.0, 1.0, 5, "d4", "vtri", "s"),
-    "xm5a": ("nmos", 10.0, 1.0, 5, "d5", "vconst", "s"),
-    "xm5b": ("nmos", 10.0, 1.0, 5, "d5", "vconst", "s"),
-    "xmp4": ("pmos", 2.0, 4.0, 1, "d4", "d4", "vdd"),
-    "xmp4c": ("pmos", 2.0, 4.0, 1, "n4", "d4", "vdd"),
-    "xmn4": ("nmos", 1.0, 4.0, 1, "n4", "n4", "vss"),
-    "xmn4c": ("nmos", 1.0, 4.0, 1, "cmp", "n4", "vss"),
-    "xmt4": ("pmos", 2.25, 4.0, 1, "cmp", "tp", "vdd"),
-    "xmls": ("nmos", 0.5, 8.0, 1, "vdd", "cmp", "g4"),
-    "xmlsb": ("nmos", 1.0, 4.0, 1, "g4", "tn", "vss"),
-    "xmfb": ("nmos", 10.0, 1.0, 2, "s", "g4", "vss"),
-    "xmpa": ("pmos", 2.0, 4.0, 1, "d5", "d5", "vdd"),
-    "xmpb1": ("pmos", 2.0, 4.0, 1, "m", "d5", "vdd"),
-    "xmpb2": ("pmos", 2.0, 4.0, 1, "m", "d5", "vdd"),
-    "xmpc": ("pmos", 2.0, 4.0, 1, "na", "d5", "vdd"),
-    "xmna": ("nmos", 1.0, 4.0, 1, "na", "na", "vss"),
-    "xmnb": ("nmos", 1.0, 4.0, 1, "vtri", "na", "vss"),
-    "xmsw1": ("nmos", 0.3, 0.5, 1, "vtri", "slope", "m"),
-    "xmsw2": ("nmos", 0.3, 0.5, 1, "dump", "slope_b", "m"),
-    "xmdump": ("nmos", 2.0, 4.0, 1, "dump", "dump", "vss"),
-    "xmpd": ("pmos", 2.0, 4.0, 1, "cor", "d5", "vdd"),
-    "xmt5": ("nmos", 0.15, 5.3, 1, "cor", "tn", "vss"),
-    "xmip": ("pmos", 0.3, 1.0, 1, "og", "cor", "vdd"),
-    "xmin": ("nmos", 0.3, 1.0, 1, "og", "cor", "vss"),
-    "xmskn": ("nmos", 1.0, 1.0, 1, "vtri", "og", "s"),
-    "xmskp": ("pmos", 2.0, 0.5, 1, "vss", "cor", "vtri"),
-    "dummy_pair_left": ("nmos", 10.0, 1.0, 1, "vss", "vss", "vss"),
-    "dummy_pair_right": ("nmos", 10.0, 1.0, 1, "vss", "vss", "vss"),
-}
-
-# rows from the bottom; "ptap" and "ntap" are substrate and well ties, a number is extra space
+# rows from the bottom. An entry is a device of the netlist, "name/k" for k of its
+# fingers, "dummy/name" for one shorted finger of its size, "ptap" or "ntap" for a
+# substrate or well tie, or a number for extra space in um.
 ROWS = [
-    ["ptap", "dummy_pair_left", "xm4a", "xm5a", "ptap", "xm5b", "xm4b", "dummy_pair_right", "ptap"],
+    ["ptap", "dummy/xm4", "xm4/5", "xm5/5", "ptap", "xm5/5", "xm4/5", "dummy/xm4", "ptap"],
     ["ptap", "xmt1c", "xmt1", "xmt2", "xmt2c", "xmlsb", "xmls", "ptap", "xmn4", "xmn4c", "xmfb", "ptap",
      "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5", "xmin", "xmskn", "ptap"],
-    ["ntap", "xmt3", "xmt4", "xmp4", "xmp4c", "ntap", "xmpb1", "xmpa", "xmpc", "xmpb2", "ntap",
+    ["ntap", "xmt3", "xmt4", "xmp4", "xmp4c", "ntap", "xmpb/1", "xmpa", "xmpc", "xmpb/1", "ntap",
      1.0, "xmpd", "xmip", "xmskp", "ntap"],
 ]
 
-# capacitors: unit side, units on a side, top plate net, bottom plate net, place
-# ("below" the rows or "right" of them); one MIM may not pass 5625 um2 (MIM.g)
-CAPACITORS = [
-    (57.5, 2, "vtri", "vss", "below"),
-    (26.0, 1, "cmp", "vss", "right"),
-]
-UNIT_GAP = 2.0
+# where each capacitor goes, by its top plate net: below the rows or right of them
+CAPACITOR_PLACE = {"vtri": "below", "cmp": "right"}
 
 GAP = 1.2
+UNIT_GAP = 2.0
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 TRUNK_PITCH = 1.0
 TRUNK_WIDTH = 0.4
 VIA = 0.19
+
+
+def read_netlist(path):
+    """MOS devices and capacitors of the one subcircuit in the netlist."""
+    devices, capacitors = {}, {}
+    for line in open(path):
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        params = dict(field.split("=") for field in fields if "=" in field)
+        nodes = [field for field in fields[1:] if "=" not in field]
+        size = {key: float(value.rstrip("u")) for key, value in params.items() if key in ("w", "l")}
+        if nodes[-1].startswith("sg13_lv_"):
+            drain, gate, source, _, model = nodes
+            fingers = int(params.get("ng", "1"))
+            devices[fields[0]] = (model[8:], size["w"] / fingers, size["l"], fingers, drain, gate, source)
+        elif nodes[-1] == "cap_cmim":
+            top, bottom, _ = nodes
+            capacitors[fields[0]] = (size["w"], size["l"], top, bottom)
+        else:
+            raise RuntimeError(f"{path}: no layout for {fields[0]}")
+    return devices, capacitors
+
+
+def placements(devices):
+    """Each row entry as (device, model, finger, length, fingers, drain, gate, source)."""
+    drawn = {name: 0 for name in devices}
+    rows = []
+    for row in ROWS:
+        entries = []
+        for item in row:
+            if isinstance(item, float) or item in ("ptap", "ntap"):
+                entries.append(item)
+                continue
+            if item.startswith("dummy/"):
+                model, finger, length = devices[item[6:]][:3]
+                entries.append((item, model, finger, length, 1, "vss", "vss", "vss"))
+                continue
+            name, _, count = item.partition("/")
+            model, finger, length, fingers, drain, gate, source = devices[name]
+            count = int(count) if count else fingers
+            drawn[name] += count
+            entries.append((name, model, finger, length, count, drain, gate, source))
+        rows.append(entries)
+    wrong = {name: count for name, count in drawn.items() if count != devices[name][3]}
+    if wrong:
+        raise RuntimeError(f"fingers drawn differ from the netlist: {wrong}")
+    return rows
 
 
 class Core:
@@ -113,8 +122,8 @@ class Core:
             boxes[(round(box.left, 3), round(box.right, 3))] = box
         return [boxes[key] for key in sorted(boxes)]
 
-    def device(self, name, x):
-        model, finger, length, fingers, drain, gate, source = DEVICES[name]
+    def device(self, entry, x):
+        name, model, finger, length, fingers, drain, gate, source = entry
         cell = self.pcell(model, {"w": f"{finger * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)}, x, 0.0)
         strips = [box for box in self.shapes_of(cell, "metal1") if box.height() > 0.1]
         gates = self.shapes_of(cell, "gatpoly")
@@ -160,9 +169,9 @@ class Core:
         return x + 1.0, 1.0
 
 
-def draw_rows(core):
+def draw_rows(core, placed):
     rows = []
-    for number, row in enumerate(ROWS):
+    for number, row in enumerate(placed):
         core.cell = core.layout.create_cell(f"pdm_integrator_row{number}")
         core.pins = []
         x = 0.0
@@ -177,7 +186,7 @@ def draw_rows(core):
                 x, top = core.device(item, x)
             height = max(height, top)
             x += GAP
-        if any(item == "ntap" for item in row):
+        if "ntap" in row:
             core.box("nwell", -0.6, -0.6, x - GAP + 0.6, height + 0.2)
         rows.append({"cell": core.cell, "pins": core.pins, "width": x - GAP, "height": height})
     core.cell = core.top
@@ -203,9 +212,9 @@ def channel_nets(below, above):
     return order
 
 
-def build():
+def build(placed):
     core = Core()
-    rows = draw_rows(core)
+    rows = draw_rows(core, placed)
 
     # stack the rows with a routing channel below, between and above them
     channels = []
@@ -263,7 +272,21 @@ def route(core, channels, stubs):
     return trunk
 
 
-def capacitors(core, trunk, rows):
+def capacitor_groups(capacitors):
+    """Equal capacitors on the same two nets form one square array."""
+    groups = {}
+    for width, length, top, bottom in capacitors.values():
+        groups.setdefault((top, bottom, width, length), []).append(1)
+    result = []
+    for (top, bottom, width, length), units in groups.items():
+        side = round(len(units) ** 0.5)
+        if side * side != len(units) or width != length:
+            raise RuntimeError(f"capacitor on {top} is not a square array of square units")
+        result.append((width, side, top, bottom, CAPACITOR_PLACE[top]))
+    return result
+
+
+def capacitors(core, trunk, rows, groups):
     """Units of one capacitor share one metal5 bottom plate and one topmetal1 top plate.
 
     The top plate is brought out left of the bottom plate onto a metal5 island,
@@ -271,7 +294,7 @@ def capacitors(core, trunk, rows):
     """
     straps = []
     right_of_rows = max(row["width"] for row in rows) + 3.0
-    for side, units, plate, bottom, place in CAPACITORS:
+    for side, units, plate, bottom, place in groups:
         span = units * side + (units - 1) * UNIT_GAP
         x, y = (0.0, -3.0 - span) if place == "below" else (right_of_rows + 6.0, 1.0)
         for column in range(units):
@@ -324,9 +347,10 @@ def check_stubs(stubs):
                 raise RuntimeError(f"stubs of {net} and {other} meet near x = {x:.2f} um")
 
 
-core, rows, channels, stubs, devices_top = build()
+devices, capacitor_list = read_netlist(NETLIST)
+core, rows, channels, stubs, devices_top = build(placements(devices))
 check_stubs(stubs)
 trunk = route(core, channels, stubs)
-straps = capacitors(core, trunk, rows)
+straps = capacitors(core, trunk, rows, capacitor_groups(capacitor_list))
 trunks(core, trunk, channels, straps)
 core.layout.write(OUT)
