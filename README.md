@@ -2,7 +2,9 @@
 
 linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the whole triangle of 0.5 to 4.5 uA needs only about 80 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
 
-This is the first cut of the whole modulator at transistor level. The real-number model, the drawn integrator core and the datasheet are not built yet. signoff/pending lists them with every row that is not met yet.
+This is the first cut of the whole modulator at transistor level, with the integrator core drawn and extracted. The real-number model and the datasheet are not built yet. signoff/pending lists them with every row that is not met yet.
+
+The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 27593 um2 (signoff run signoff/integrator.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
 ## Blocks
 
@@ -78,8 +80,10 @@ signoff is a tool that this project needs: it runs the benches at every corner a
 
 ```
 make sim     # the main job: the zero-input bench at tt, with carrier, duty and supply current
-make test    # the measurement scripts' tests, signoff run on each configuration, then signoff/pending
+make test    # the measurement scripts' tests, the layout rule scripts, signoff run on each configuration, then signoff/pending
 ```
+
+`make crossings` runs the block benches, zero and steps at the crossings of the ranges (benches/crossings.toml), outside CI. `make rules` measures LU.b and the wide-metal spacing rules on the drawn core with scripts/layout_rules.py. Both layout steps need KLayout and the KLAYOUT_PATH of the kit, which the Makefile sets from $PDK_ROOT.
 
 .ci/run installs what the tests use and runs `make test`.
 
@@ -89,7 +93,8 @@ make test    # the measurement scripts' tests, signoff run on each configuration
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top level |
 | benches | ngspice decks of the whole modulator (zero, steps, tone, startup) and of each block, and the loop-gain benches |
-| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period), loop_gain.py (phase margin over a sweep of operating points), plots.py |
-| signoff | pdm.toml, the locked limits, and the pending list |
+| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period), loop_gain.py (phase margin over a sweep of operating points), layout_rules.py (LU.b and wide-metal spacing), plots.py |
+| layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture |
+| signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |
 | tests | tests of the measurement scripts, their input cases, and the planted faults |
 | doc | the design review table and the notes on design failures |
