@@ -53,6 +53,17 @@ def insert_probe(netlist, cell, device, terminal, device_drives=False):
     return "\n".join(lines) + "\n", driving
 
 
+def with_schematic(netlist, cell, schematic):
+    """The netlist with one subcircuit replaced by its schematic, for a loop probed by device name."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*", re.I | re.M | re.S)
+    replacement = pattern.search(schematic)
+    if replacement is None:
+        raise LoopError(f"no subcircuit {cell} in its schematic")
+    if pattern.search(netlist) is None:
+        raise LoopError(f"no subcircuit {cell} in the netlist")
+    return pattern.sub(lambda match: replacement.group(0), netlist, count=1)
+
+
 def loop_gain(v_run_x, i_run_probe):
     """Loop gain T from the two injections (positive real at DC for negative feedback).
 
@@ -182,7 +193,12 @@ def main(argv=None):
         sweep = config.get("sweep", "dec 20 10 1e10")
         margins = []
         for loop in config["loop"]:
-            probed, net = insert_probe(netlist, loop["cell"], loop["device"], int(loop["terminal"]),
+            source_netlist = netlist
+            if loop.get("schematic"):
+                # an extracted cell has renumbered devices, so this loop runs on the cell's schematic
+                with open(os.path.join(root, loop["schematic"])) as handle:
+                    source_netlist = with_schematic(netlist, loop["cell"], handle.read())
+            probed, net = insert_probe(source_netlist, loop["cell"], loop["device"], int(loop["terminal"]),
                                        bool(loop.get("device_drives", False)))
             netlist_path = os.path.join(folder, f"loop_{loop['name']}.spice")
             with open(netlist_path, "w") as handle:

@@ -125,3 +125,18 @@ def test_garbled_result_fails(tmp_path):
         loop_gain.read_complex(str(path))
     with pytest.raises(loop_gain.LoopError):
         loop_gain.read_complex(str(tmp_path / "absent.txt"))
+
+
+def test_with_schematic_replaces_one_cell():
+    netlist = ".subckt a x\nr1 x 0 1k\n.ends a\n.subckt b y\nx1 y 0 z\n.ends b\n"
+    schematic = ".subckt b y\nrload y 0 2k\n.ends b\n"
+    result = loop_gain.with_schematic(netlist, "b", schematic)
+    assert "rload y 0 2k" in result and "x1 y 0 z" not in result
+    assert "r1 x 0 1k" in result
+
+
+def test_with_schematic_missing_cell_fails():
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.with_schematic(".subckt a x\n.ends a\n", "b", ".subckt b y\n.ends b\n")
+    with pytest.raises(loop_gain.LoopError):
+        loop_gain.with_schematic(".subckt b y\n.ends b\n", "b", ".subckt c y\n.ends c\n")
