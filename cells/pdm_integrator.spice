@@ -60,6 +60,6 @@ xc1 vtri vss cap_cmim w=57.5u l=57.5u
 xc2 vtri vss cap_cmim w=57.5u l=57.5u
 xc3 vtri vss cap_cmim w=57.5u l=57.5u
 xc4 vtri vss cap_cmim w=57.5u l=57.5u
-* 20 pF with gate capacitance, sized for 100 kHz at tt
+* 20 pF with gate capacitance, sized for 100 kHz at tt, in four units because one mim may not pass 5625 um2
 
 .ends pdm_integrator

@@ -1,6 +1,8 @@
 # klayout -zz -r layout/pdm_integrator.py -rd out=build/gds/pdm_integrator.gds
 # needs KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout for the SG13_dev PCells
 
+import collections
+
 import pya
 
 OUT = globals().get("out", "build/gds/pdm_integrator.gds")
@@ -274,13 +276,10 @@ def route(core, channels, stubs):
 
 def capacitor_groups(capacitors):
     """Equal capacitors on the same two nets form one square array."""
-    groups = {}
-    for width, length, top, bottom in capacitors.values():
-        groups.setdefault((top, bottom, width, length), []).append(1)
     result = []
-    for (top, bottom, width, length), units in groups.items():
-        side = round(len(units) ** 0.5)
-        if side * side != len(units) or width != length:
+    for (width, length, top, bottom), units in collections.Counter(capacitors.values()).items():
+        side = round(units ** 0.5)
+        if side * side != units or width != length:
             raise RuntimeError(f"capacitor on {top} is not a square array of square units")
         result.append((width, side, top, bottom, CAPACITOR_PLACE[top]))
     return result
