@@ -24,7 +24,7 @@ but ut 0 v=8.617333e-5*(temper+273.15)
 * n is taken from the local slope of ln(itri) against vtri - vconst at mid-window, and the
 * bow from its change across the window; vref moves both gates alike, so it cancels
 .control
-save v(vtri) i(vsense) v(vconst) v(xcompander.vref) v(xcompander.d1) v(xcompander.expd) v(ut) i(vdd)
+save v(vtri) i(vsense) v(vconst) v(xcompander.vref) v(xcompander.e1) v(xcompander.e2) v(ut) i(vdd)
 dc vtri 0 0.8 1m
 let itri = i(vsense)
 let x = v(vtri) - v(vconst)
@@ -38,8 +38,8 @@ meas dc vref_v find v(xcompander.vref) when itri=2.375e-6
 meas dc vtri_high find v(vtri) when itri=4.275e-6
 meas dc vtri_over find v(vtri) when itri=10.7e-6
 meas dc supply find i(vdd) when itri=2.375e-6
-let vds1 = v(xcompander.d1) - v(xcompander.vref)
-let vds2 = v(xcompander.expd) - v(xcompander.vref)
+let vds1 = v(xcompander.e1) - v(xcompander.vref)
+let vds2 = v(xcompander.e2) - v(xcompander.vref)
 meas dc vds_compressor find vds1 when itri=4.275e-6
 meas dc vds_expander find vds2 when itri=4.275e-6
 let n = nut_mid/ut

@@ -33,3 +33,7 @@ bservo 0 vtri i=5u*tanh(2e9*(itri_target - i(vsense)))
 cservo vtri 0 1
 rservo vtri 0 1meg
 .nodeset v(vtri)=0.3
+
+* compander guesses, because from zero the copies start at full current and the operating
+* point at ss_cold can settle with the integrator pair latched low
+.nodeset v(xcompander.pg)=0.45 v(xcompander.expd)=0.65 v(xcompander.d1)=0.8 v(vconst)=0.3

@@ -1,0 +1,34 @@
+# Itri copies, law gain and supply current of the compander
+
+The compander's Itri copies are 4/8 PMOS units in strong inversion. xmpd is one unit at Itri/2, and each of xmph, xmpl and xmpo is two units at Itri. Their drains sit within about 0.1 V of each other, because xmpd's drain is at the expander's cascode and the copies' drains are at the receiving diodes.
+
+## Copy matching
+
+A copy error e (relative) of itri_out moves the zero-input duty by 0.625 e, of itri_high by 0.5625 e and of itri_low by 0.0625 e. An error common to the three copies does not move the duty, because the three coefficients cancel, so the mismatch of xmpd itself leaves the duty alone.
+
+| Figure, tt, 30 samples, schematic | First cut | Now |
+|---|---|---|
+| sigma of itri_out / Itri at 2.4 uA | 1.46% | 0.41% |
+| sigma of itri_high / Itri at 4.275 uA | 1.27% | 0.37% |
+| sigma of itri_low / Itri at 0.475 uA | 1.96% | 0.84% |
+| root sum of squares of the three duty terms | 1.16 pp | 0.33 pp |
+| sigma of the correlated sum of the three duty terms | 0.92 pp | 0.14 pp |
+
+These figures come from a DC Monte Carlo run outside CI with the kit's mos_tt_mismatch library and 30 ngspice seeds, with a 0 V source in series with the expander's cascode to measure Itri. They are not signoff's seeds.
+
+## Law gain
+
+The carrier depends on Itri/Iconst at a given vtri - vconst. Over the same 30 samples its sigma at Itri = 2.4 uA is 1.19% (4.4% in the first cut). The iconst receiver pair (xmi, xmic) was the largest part of it at 2/4 and is now 10/10. The compressor/expander pair gives about 0.7%. Two earlier sizes of the receiver pair gave 1.56% (4/8) and 1.34% (7/10).
+
+The sigma of Itri at a fixed vtri is 18.6% (15.9% in the first cut). Nearly all of it is the offset of vref, which moves vconst by the same amount and so cancels in the integrator, whose pair compares vtri with vconst.
+
+## Supply current
+
+At Itri = 2.4 uA on the compander bench at tt, the compander itself draws 16.4 uA, against 19.7 uA in the first cut (DC run of the bench with a 0 V source in the compander's vdd, schematic). The four Itri branches at 1:1 became one at Itri/2 and three at Itri. The compressor no longer has its own diode and copy (xmp1, xmp1c, xmn1, xmn1c), because the iconst copy xmpcc feeds the compressor's cascode directly and d1 is the comparison node. The standing current on vref (xmfs) is one unit, and xmg adds half a unit there. The level-shift sinks xmflb and xm1lsb are one unit each. The copy-gate follower costs four units (xmbs) and the drain loop half a unit.
+
+## Failures met on the way
+
+- The copy-gate loop had 8 to 22 degrees of margin at tt (follower_loop bench, schematic) with all copy gates on pg. The rhigh resistor xrcp (0.5/10) between pg and the copy gates, 6 by 6 um on expd (xcex) and four units in the follower give at least 55 degrees at every corner.
+- With the compressor at 450/1, its loop had 37 degrees at tt (follower_loop bench, schematic). xcc1 went from 60 by 60 um to 100 by 100 um, which gives at least 55 degrees at every corner with a one-unit level shift.
+- The follower_loop bench's operating point at ss_cold, case integrator bottom_down, settled with vtri at 0.16 V and the integrator's loop latched, so the case gave a loop gain below 1. The copies start at full current from a zero guess. Nodesets on pg, expd, d1 and vconst in the bench move the solution to the intended one.
+- The copies' reversal is slower than in the first cut. The integrator bench at tt gives reversal_top_ns 180 and reversal_bottom_ns 173, against 116 and 43 before (schematic). The copy-gate loop crosses over at about 1.4 MHz with Itri at 0.4 uA. Two earlier settings gave 216 and 220 ns (pg loaded by the copies through a 0.5/16 resistor, two units in the follower) and 163 and 154 ns (0.5/6, which left 47 degrees at ff_hot).
