@@ -21,3 +21,7 @@ The copy mirror is taken out of the expander's stack. xmpd is no longer a diode.
 A first cut of this fix with plain cascodes on both drains, whose gates shared the xmg bias, gave 2.1% to 2.2% (compander bench, schematic): the expander's drain then moved logarithmically with a slightly raised n, but the cascode ran out of saturation at the top at ss_cold. The drain loop took the bow to 1.3% to 1.5%, and the copy-gate follower to the figures above.
 
 With the drain held still, the law's n is the device's own (1.22 at every corner, against 1.26 to 1.30 before), so the carrier rises by about 4% for the same capacitor. A follower that was too narrow (10/1 at two units) left xmpd near triode at the bottom of the window at ff_hot, so the copies gave more at the bottom and the bow reached -1.6% there (compander bench, ff_hot, schematic). xmbf is now 40/1.
+
+## Zero-input duty after the fix
+
+The window comparator's xbiascentre (a tenth of a unit on ibias) was added to centre ibias on a triangle whose bow lifted its middle. With the bow gone, the zero bench gives 51.7% at tt, 53.0% at ss_cold and 50.0% at ff_hot (schematic), so duty_zero fails at ss_cold. With xbiascentre removed in a scratch copy of the window comparator, the same bench gives 51.7% at ss_cold and 48.5% at ff_hot (schematic). The spread between the two corners grew from 2.1 pp in the first cut to 3.0 pp, and its cause has not been split yet. The carriers are 114.5 kHz at tt, 95.5 kHz at ss_cold and 133.4 kHz at ff_hot (zero bench, schematic), a ratio of 1.40 between the extremes against 1.55 before, so the carrier must be centred again with Itun.
