@@ -24,7 +24,10 @@ visig signal iin 0
 
 * output comparator input diode
 viout iin_copy load 0
-xload load load vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xload_a1 load load load_a vdd sg13_lv_pmos w=20u l=8u ng=2 as=4.08p ad=3.8p ps=42.04u pd=20.76u
+xload_a2 load_a load vdd vdd sg13_lv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xload_b1 load load load_b vdd sg13_lv_pmos w=20u l=8u ng=2 as=4.08p ad=3.8p ps=42.04u pd=20.76u
+xload_b2 load_b load vdd vdd sg13_lv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 xamp vdd_amp 0 iin ibias iin_copy nbias pbias pdm_input_amplifier
 

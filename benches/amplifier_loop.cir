@@ -17,6 +17,9 @@ rsig iin 0 100meg
 csig iin 0 2p
 
 * output comparator's input diode as the load
-xload iin_copy iin_copy vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xload_a1 iin_copy iin_copy load_a vdd sg13_lv_pmos w=20u l=8u ng=2 as=4.08p ad=3.8p ps=42.04u pd=20.76u
+xload_a2 load_a iin_copy vdd vdd sg13_lv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xload_b1 iin_copy iin_copy load_b vdd sg13_lv_pmos w=20u l=8u ng=2 as=4.08p ad=3.8p ps=42.04u pd=20.76u
+xload_b2 load_b iin_copy vdd vdd sg13_lv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 xamplifier vdd 0 iin ibias iin_copy nbias pbias pdm_input_amplifier

@@ -18,7 +18,12 @@ xcompander vdd 0 iconst vconst vtri itri_high itri_low itri_out nbias pbias pdm_
 xhigh itri_high itri_high 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlow itri_low itri_low 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsense itri_out out_diode 0
-xout out_diode out_diode 0 0 sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout_a1 out_diode out_diode oa1 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xout_a2 oa1 out_diode oa2 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xout_a3 oa2 out_diode 0 0 sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xout_b1 out_diode out_diode ob1 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xout_b2 ob1 out_diode ob2 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xout_b3 ob2 out_diode 0 0 sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 but ut 0 v=8.617333e-5*(temper+273.15)
 
 * n is taken from the local slope of ln(itri) against vtri - vconst at mid-window, and the

@@ -18,7 +18,12 @@ xwindow vdd 0 iref itri_high itri_low iconst ibias slope slope_b nbias pbias pdm
 xcompander vdd 0 iconst vconst vtri itri_high itri_low itri_out nbias pbias pdm_compander
 xintegrator vdd 0 itun vconst vtri slope slope_b pdm_integrator
 vsense itri_out out_diode 0
-xout out_diode out_diode 0 0 sg13_lv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xout_a1 out_diode out_diode oa1 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xout_a2 oa1 out_diode oa2 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xout_a3 oa2 out_diode 0 0 sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xout_b1 out_diode out_diode ob1 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xout_b2 ob1 out_diode ob2 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xout_b3 ob2 out_diode 0 0 sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 xbias ibias ibias 0 0 sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * slopes between 3 and 7 units, the bow from each half, and the reversal from the slope

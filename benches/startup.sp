@@ -8,7 +8,7 @@ cold start and start from vtri at vdd, whole modulator
 * start time is taken at the third rising slope edge, which ends the second whole
 * carrier period; the cold start counts from the end of the supply ramp
 .control
-save v(xdut.slope) v(vdd) v(xdut.vtri)
+save v(xdut.slope) v(vdd) v(xdut.vtri) v(pdm)
 
 tran 20n 150u 0 10n uic
 let above = v(xdut.slope) - v(vdd)/2
@@ -16,6 +16,11 @@ meas tran third when above=0 rise=3
 let cold = third*1e6 - 10
 echo "start_cold_us = $&cold"
 set cold_us = "$&cold"
+
+* highest pdm level before the first carrier period, which a class-d stage would pass on
+meas tran first when above=0 rise=1
+meas tran early_pdm_v max v(pdm) from=0 to=first
+echo "early_pdm_v = $&early_pdm_v"
 
 alterparam preset=1
 reset

@@ -1,7 +1,7 @@
 .subckt pdm_input_amplifier vdd vss iin ibias iin_copy nbias pbias
 
-* ibias joins the summing node through a fully on pass device, about 10 mV drop
-xlink ibias vdd iin vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ibias and iin are one node, the summing node, and a short poly strip joins the two pins
+xlink ibias iin vss rppd w=1u l=1u
 
 * sense and fold
 * sense stage in weak inversion at 0.1 unit, so the forward gm stays well below the feedback gm
@@ -12,9 +12,11 @@ xfold gate fold vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * about 0.1 unit
 xsink gate nbias vss vss sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
-* feedback device and copy, long and matched
-xfeedback iin gate vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcopy mirror gate vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* feedback device and copy, two 4/10 in series each for a copy error near 0.45%
+xfeedback1 iin gate fa vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xfeedback2 fa gate vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xcopy1 mirror gate ca vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xcopy2 ca gate vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * regulated cascode holds the copy drain at the summing node voltage
 * the regulator matches the sense device and carries its current through a fold copy, so the copy

@@ -12,9 +12,6 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd
 xthmin low pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xbias ibias pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
-xbiascentre ibias pbias vdd vdd sg13_lv_pmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* a tenth of a unit moves ibias to the middle of the triangle, which the larger overshoot
-* at the top and the bow put above (ithmin + ithmax)/2
 xthmax hmain pbias vdd vdd sg13_lv_pmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u
 
 * high comparison, itri_high against ithmax
