@@ -51,8 +51,10 @@ xsense_itri decision side_itri vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p 
 * power-on hold
 * hold comes up with vdd through its capacitor and keeps pdm low until itri_out first wins,
 * so no pulse leaves the block before the first carrier period
-xhold_cap vdd hold vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhold_b_cap vss hold_b vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_cap vdd hold cap_cmim w=6u l=6u
+xhold_b_cap hold_b vss cap_cmim w=6u l=6u
+* mim, because a mos capacitor near zero bias has too little capacitance to set the latch
+* while the supply is still below a threshold
 xhold_n hold_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhold_p hold_b hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xkeep_p hold hold_b vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
