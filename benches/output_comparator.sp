@@ -25,7 +25,8 @@ cbias_p pbias 0 0.5p
 xbias_p pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * triangle into itri_out
-itri vdd itri_source pwl(0 {ilow} {tstart} {ilow} {tpeak} {ihigh} {tend} {ilow})
+* itri starts above every input level, which clears the power-on hold before the triangle
+itri vdd itri_source pwl(0 {ihigh} 11u {ihigh} 12u {ilow} {tstart} {ilow} {tpeak} {ihigh} {tend} {ilow})
 ritri itri_source 0 100meg
 citri itri_source 0 0.2p
 vitri itri_source itri_out 0
@@ -67,10 +68,10 @@ foreach value $levels
   let t_down = -1
   let t_fall = -1
   let t_rise = -1
-  meas tran t_up when difference=0 rise=1 from=12u to=19.2u
+  meas tran t_up when difference=0 rise=1 from=13u to=19.2u
   meas tran t_down when difference=0 fall=1 from=19.3u
-  meas tran t_fall when pdm_mid=0 fall=1 from=12u
-  meas tran t_rise when pdm_mid=0 rise=1 from=12u
+  meas tran t_fall when pdm_mid=0 fall=1 from=13u
+  meas tran t_rise when pdm_mid=0 rise=1 from=13u
 
   if t_up > 0 and t_down > 0 and t_fall > t_up and t_rise > t_down
     let td_fall = (t_fall - t_up)*1e9

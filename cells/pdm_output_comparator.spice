@@ -33,8 +33,8 @@ xcascode_sink cascode_p nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p
 * pair decides at compare = itri_out, where the copy has exactly the diode drain voltage
 * nmos pair, because the long itri_out diode sits too high for a pmos tail at 1.0 V
 xtail tail nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpair_compare side_compare compare tail vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpair_itri side_itri itri_out tail vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpair_compare side_compare compare tail vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpair_itri side_itri itri_out tail vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * diode loads, cross-coupled at 0.8 of their width to raise gain without latching
 xload_compare side_compare side_compare vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

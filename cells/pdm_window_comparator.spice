@@ -16,13 +16,14 @@ xthmax hmain pbias vdd vdd sg13_lv_pmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.
 
 * high comparison, itri_high against ithmax
 * the cascode keeps the large ithmax drain off the comparison node, which cuts td_high from 160 to 40 ns
-xhdiode itri_high itri_high vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhcopy high itri_high vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhdiode itri_high itri_high vss vss sg13_lv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhcopy high itri_high vss vss sg13_lv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* larger receivers match better, but their gate capacitance on itri_high bows the falling ramp
 xhcas high vss hmain vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * low comparison, itri_low against ithmin
-xldiode itri_low itri_low vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlcopy low itri_low vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xldiode itri_low itri_low vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlcopy low itri_low vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * power-on hold
 * pon is charged only by a unit copy, so it stays low and holds reset until pbias exists
