@@ -22,11 +22,14 @@ NETLIST = globals().get("netlist", "cells/pdm_integrator.spice")
 # fingers, "dummy/name" for one shorted finger of its size, "ptap" or "ntap" for a
 # substrate or well tie, or a number for extra space in um.
 ROWS = [
-    ["ptap", "dummy/xm4", "xm4/5", "xm5/5", "ptap", "xm5/5", "xm4/5", "dummy/xm4", "ptap"],
-    ["ptap", "xmt1c", "xmt1", "xmt2", "xmt2c", "xmlsb", "xmls", "ptap", "xmn4", "xmn4c", "xmfb", "ptap",
-     "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5", "xmin", "xmskn", "ptap"],
-    ["ntap", "xmt3", "xmt4", "xmp4", "xmp4c", "ntap", "xmpb/1", "xmpa", "xmpc", "xmpb/1", "ntap",
-     1.0, "xmpd", "xmip", "xmskp", "ntap"],
+    ["ptap", "dummy/xm4", "xm4/8", "ptap", "xm5/7", "ptap", "xm5/7", "ptap", "xm4/8", "dummy/xm4", "ptap"],
+    ["ptap", "dummy/xm4", "xm5/8", "ptap", "xm4/7", "ptap", "xm4/7", "ptap", "xm5/8", "dummy/xm4", "ptap"],
+    ["ptap", "xmk1", "xmt1a", "xmt1b", "ptap", "xmt1c", "xmt2a", "ptap", "xmt2b", "xmt2c", "xmk2", "ptap"],
+    ["ptap", "xmn4a", "xmn4b", "ptap", "xmn4c", "xmn5a", "ptap", "xmn5b", "xmn5c", "ptap", "xmt5a", "xmt5b", "ptap"],
+    ["ptap", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb", "ptap", "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump",
+     "ptap", "xmin", "xmskn", "ptap"],
+    ["ntap", "xmt3", "xmt4", "ntap", "xmp4", "xmp4c", "ntap", "xmpd", "xmip", "xmskp", "ntap"],
+    ["ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1", "dummy/xmpa", "ntap"],
 ]
 
 # where each capacitor goes, by its top plate net: below the rows or right of them
@@ -75,7 +78,8 @@ def placements(devices):
                 continue
             if item.startswith("dummy/"):
                 model, finger, length = devices[item[6:]][:3]
-                entries.append((item, model, finger, length, 1, "vss", "vss", "vss"))
+                rail = "vdd" if model == "pmos" else "vss"
+                entries.append((item, model, finger, length, 1, rail, rail, rail))
                 continue
             name, _, count = item.partition("/")
             model, finger, length, fingers, drain, gate, source = devices[name]
