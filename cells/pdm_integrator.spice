@@ -9,24 +9,24 @@ xmt2a tc tn tc1 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmt2b tc1 tn tc2 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmt2c tc2 tn vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk2 tp itun tc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nmos mirrors at itun are stacks of three 2/10 devices, so they run in strong inversion
-* with 30 um of channel; a 1/4 mirror gave about 4% of carrier spread on its own
+* the itun mirrors are stacks of three 2/10 devices in strong inversion, because a 1/4 mirror
+* in weak inversion gave about 4% of carrier spread on its own
 xmt3 tp tp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* transconductor pair, a current loop forces 1.13 itun in the vtri device
-xm4 d4 vtri s vss sg13_lv_nmos w=300u l=3u ng=30 as=102p ad=102p ps=620.4u pd=620.4u
-xm5 d5 vconst s vss sg13_lv_nmos w=300u l=3u ng=30 as=102p ad=102p ps=620.4u pd=620.4u
-* 100 squares keep both below an inversion coefficient of 0.03, 900 um2 each for the offset
-xmp4 d4 d4 vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* transconductor pair, a current loop forces 0.9 itun in the vtri device
+xm4 d4 vtri s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
+xm5 d5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
+* 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA
+xmp4 d4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matched to the i5 diode, so both pair drains sit one pmos vgs below vdd at every corner
-xmp4c n4 d4 vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp4c n4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the i4 copy sits inside the loop, so its nmos mirror is a stack of two and no larger:
+* more gate area on n4 or d4 slows the loop and bows the rising ramp
 xmn4a n4 n4 n41 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4b n41 n4 n42 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4c n42 n4 vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn4b n41 n4 vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn5a cmp n4 n51 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn5b n51 n4 n52 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn5c n52 n4 vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4 cmp tp vdd vdd sg13_lv_pmos w=4.5u l=10u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmn5b n51 n4 vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.6u l=10u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
 xccmp cmp vss cap_cmim w=26u l=26u
 * dominant pole of the loop
@@ -39,10 +39,10 @@ xmfb s g4 vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.3
 * sinks the pair and itun at 0.15 V of drain
 
 * slope mirror, gates always biased
-xmpa d5 d5 vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpb m d5 vdd vdd sg13_lv_pmos w=8u l=10u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+xmpa d5 d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb m d5 vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 * two units of the diode, twice the pair current, steered to vtri or to its own diode
-xmpc na d5 vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpc na d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmna na na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnb vtri na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * always sinks the pair current from vtri, so up is 2i - i and down is -i
@@ -55,9 +55,9 @@ xmdump dump dump vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 * mirror drain barely moves and the follower node s takes no step at the reversal
 
 * over-range comparison, trips when the pair current falls below itun/9 (itri near 2 ithmax)
-xmpd cor d5 vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmt5a cor tn t51 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmt5b t51 tn vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpd cor d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt5a cor tn t51 vss sg13_lv_nmos w=0.21u l=10u as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+xmt5b t51 tn vss vss sg13_lv_nmos w=0.21u l=10u as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 xmip og cor vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmin og cor vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

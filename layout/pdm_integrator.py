@@ -22,14 +22,13 @@ NETLIST = globals().get("netlist", "cells/pdm_integrator.spice")
 # fingers, "dummy/name" for one shorted finger of its size, "ptap" or "ntap" for a
 # substrate or well tie, or a number for extra space in um.
 ROWS = [
-    ["ptap", "dummy/xm4", "xm4/8", "ptap", "xm5/7", "ptap", "xm5/7", "ptap", "xm4/8", "dummy/xm4", "ptap"],
-    ["ptap", "dummy/xm4", "xm5/8", "ptap", "xm4/7", "ptap", "xm4/7", "ptap", "xm5/8", "dummy/xm4", "ptap"],
+    ["ptap", "dummy/xm4", "xm4/5", "xm5/5", "ptap", "xm5/5", "xm4/5", "dummy/xm4", "ptap"],
     ["ptap", "xmk1", "xmt1a", "xmt1b", "ptap", "xmt1c", "xmt2a", "ptap", "xmt2b", "xmt2c", "xmk2", "ptap"],
-    ["ptap", "xmn4a", "xmn4b", "ptap", "xmn4c", "xmn5a", "ptap", "xmn5b", "xmn5c", "ptap", "xmt5a", "xmt5b", "ptap"],
-    ["ptap", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb", "ptap", "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump",
-     "ptap", "xmin", "xmskn", "ptap"],
-    ["ntap", "xmt3", "xmt4", "ntap", "xmp4", "xmp4c", "ntap", "xmpd", "xmip", "xmskp", "ntap"],
-    ["ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1", "dummy/xmpa", "ntap"],
+    ["ptap", "xmn4a", "xmn4b", "ptap", "xmn5a", "xmn5b", "ptap", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
+     "ptap"],
+    ["ptap", "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5a", "xmt5b", "ptap", "xmin", "xmskn", "ptap"],
+    ["ntap", "xmt3", "xmt4", "ntap", "xmp4", "xmp4c", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
+     "dummy/xmpa", "ntap", 1.0, "xmpd", "xmip", "xmskp", "ntap"],
 ]
 
 # where each capacitor goes, by its top plate net: below the rows or right of them
