@@ -20,16 +20,14 @@ xm5 d5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=20
 xmp4 d4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matched to the i5 diode, so both pair drains sit one pmos vgs below vdd at every corner
 xmp4c n4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the i4 copy sits inside the loop, so its nmos mirror is a stack of two and no larger:
-* more gate area on n4 or d4 slows the loop and bows the rising ramp
-xmn4a n4 n4 n41 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4b n41 n4 vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn5a cmp n4 n51 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn5b n51 n4 vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.6u l=10u as=1.224p ad=1.224p ps=7.88u pd=7.88u
+* the i4 copy mirror sits inside the loop, so its gate area is held at 16 um2: a stack of two
+* 2/10 devices left 20 degrees of phase margin
+xmn4 n4 n4 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn4c cmp n4 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.35u l=10u as=1.139p ad=1.139p ps=7.38u pd=7.38u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
-xccmp cmp vss cap_cmim w=26u l=26u
-* dominant pole of the loop
+xccmp cmp vss cap_cmim w=36u l=36u
+* dominant pole of the loop, sized with the n4 pole of the 2/8 mirror
 xmls vdd cmp g4 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmlsa g4 tn ls1 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlsb ls1 tn ls2 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

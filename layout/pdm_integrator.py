@@ -24,7 +24,7 @@ NETLIST = globals().get("netlist", "cells/pdm_integrator.spice")
 ROWS = [
     ["ptap", "dummy/xm4", "xm4/5", "xm5/5", "ptap", "xm5/5", "xm4/5", "dummy/xm4", "ptap"],
     ["ptap", "xmk1", "xmt1a", "xmt1b", "ptap", "xmt1c", "xmt2a", "ptap", "xmt2b", "xmt2c", "xmk2", "ptap"],
-    ["ptap", "xmn4a", "xmn4b", "ptap", "xmn5a", "xmn5b", "ptap", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
+    ["ptap", "xmn4", "xmn4c", "ptap", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
      "ptap"],
     ["ptap", "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5a", "xmt5b", "ptap", "xmin", "xmskn", "ptap"],
     ["ntap", "xmt3", "xmt4", "ntap", "xmp4", "xmp4c", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
