@@ -24,7 +24,7 @@ xmp4c n4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2/10 devices left 20 degrees of phase margin
 xmn4 n4 n4 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn4c cmp n4 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.35u l=10u as=1.139p ad=1.139p ps=7.38u pd=7.38u
+xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.6u l=10u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
 xccmp cmp vss cap_cmim w=36u l=36u
 * dominant pole of the loop, sized with the n4 pole of the 2/8 mirror
