@@ -13,21 +13,21 @@ xmk2 tp itun tc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * in weak inversion gave about 4% of carrier spread on its own
 xmt3 tp tp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* transconductor pair, a current loop forces 0.88 itun in the vtri device
+* transconductor pair, a current loop forces 0.85 itun in the vtri device
 xm4 d4 vtri s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
 xm5 d5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
 * 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA
 xmp4 d4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matched to the i5 diode, so both pair drains sit one pmos vgs below vdd at every corner
 xmp4c n4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the i4 copy mirror sits inside the loop, so its gate area is held at 16 um2: a stack of two
-* 2/10 devices left 20 degrees of phase margin
-xmn4 n4 n4 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn4c cmp n4 vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.5u l=10u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* the i4 copy mirror sits inside the loop and stays small: larger gate area on n4 either costs
+* phase margin or, with a larger loop capacitor, bows the ramps
+xmn4 n4 n4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn4c cmp n4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.4u l=10u as=1.156p ad=1.156p ps=7.48u pd=7.48u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
-xccmp cmp vss cap_cmim w=36u l=36u
-* dominant pole of the loop, sized with the n4 pole of the 2/8 mirror
+xccmp cmp vss cap_cmim w=26u l=26u
+* dominant pole of the loop
 xmls vdd cmp g4 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmlsa g4 tn ls1 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlsb ls1 tn ls2 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
