@@ -16,7 +16,7 @@ unit:
 
 layout: $(GDS)
 
-$(GDS): layout/pdm_integrator.py
+$(GDS): layout/pdm_integrator.py cells/pdm_integrator.spice
 	mkdir -p $(dir $@)
 	klayout -zz -r layout/pdm_integrator.py -rd out=$@
 
