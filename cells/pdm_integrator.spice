@@ -13,7 +13,7 @@ xmk2 tp itun tc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * in weak inversion gave about 4% of carrier spread on its own
 xmt3 tp tp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* transconductor pair, a current loop forces 0.85 itun in the vtri device
+* transconductor pair, a current loop forces 0.89 itun in the vtri device
 xm4 d4 vtri s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
 xm5 d5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
 * 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA
@@ -24,7 +24,7 @@ xmp4c n4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * phase margin or, with a larger loop capacitor, bows the ramps
 xmn4 n4 n4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn4c cmp n4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.4u l=10u as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.55u l=10u as=1.207p ad=1.207p ps=7.78u pd=7.78u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
 xccmp cmp vss cap_cmim w=26u l=26u
 * dominant pole of the loop
