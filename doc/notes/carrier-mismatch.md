@@ -20,7 +20,7 @@ The small NMOS mirrors dominate. At 0.5 to 0.6 uA a 1/4 NMOS runs in moderate in
 
 ## Changes
 
-The mirrors that carry only DC were made long and run in strong inversion. The itun diode, its copy and the level-shift bias (xmt1a to xmt1c, xmt2a to xmt2c, xmlsa to xmlsc) are stacks of three 2/10 devices, and xmt3 and xmt4 are 4/10 and 3.55/10 PMOS. The cascodes xmk1 and xmk2 keep their place. The over-range sink xmt5 became two 0.21/10 devices in series, which keeps its current at the previous 1.57 times itun/9.
+The mirrors that carry only DC were made long and run in strong inversion. The itun diode, its copy and the level-shift bias (xmt1a to xmt1c, xmt2a to xmt2c, xmlsa to xmlsc) are stacks of three 2/10 devices, and xmt3 and xmt4 are 4/10 and 3.55/10 PMOS. The cascodes keep their place under new names (xmk1, xmk2). The over-range sink xmt5 became two 0.21/10 devices in series, which keeps its current at the previous 1.57 times itun/9.
 
 The devices on the signal path kept their sizes, because their gate area sets poles that the triangle sees.
 
