@@ -61,7 +61,7 @@ The drawn core passes DRC and LVS, and the planted fault integrating_cap_drawn_s
 ## Open points
 
 - The integrator's share (4.27%) is still far above the 1.5% that the 3% row leaves it, and carrier_mismatch stays in signoff/pending. What remains is the pair (xm4, xm5), the d5 family and the i4 copy mirror, whose sizes are held by the bow and the loop margin. A faster loop (a larger xmfb or a higher pair current with a larger capacitor) would let these grow.
-- bow_down at tt moved from -0.87% to -1.86%, close to the limit. The pair current fell from 1.13 to 0.89 itun to centre the carrier, and the loop slowed with it.
+- bow_down at tt moved from -0.87% to -1.86%, close to the limit. The pair current fell from 1.13 to 0.89 itun to centre the carrier, which may have slowed the loop; no run has checked that reading.
 
 ## Failures met
 
