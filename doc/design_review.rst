@@ -7,6 +7,10 @@ and 13 from the second review of the plan. Their figures are the reviews' own
 calculations, not simulations, and the severities are the ones the reviews
 gave. Rows 14 to 20 are failures that were found in simulation. Their figures
 come from the schematic, and each names the bench and corner that produced it.
+Rows 21 to 27 are the findings of the review of the first cut. "The second
+whole run" is a signoff run of signoff/pdm.toml with the extracted integrator
+core and the other blocks on the schematic, on the revision that this table
+describes.
 "The first whole run" is a signoff run of signoff/pdm.toml on the schematic
 before the fixes of rows 17 to 19.
 
@@ -69,13 +73,12 @@ run and printed at every corner, but it gates nothing until it is met.
        capacitance is counted in C, the duty budget has a line for the bow,
        and the model is to use the measured transfer in place of one n.
      - compander bench (bow and n at every corner), the project's row bow,
-       duty_zero and tone_thd rows. The bow is 5.3 to 7.4% on the compander
-       bench, above the 2% of the budget, and the row bow stands in
-       signoff/pending. In a DC run of the expander alone at tt its drain
-       falls by 110 mV across the window on the PMOS diode, which gives 4.4%
-       of bow against 1.6% with the drain held still. Its share of the zero-input duty is centred out with
-       ibias (row 19). The model bench, which is to print the model's and the
-       transistors' zero-input duty, is not built yet.
+       duty_zero and tone_thd rows. The first cut bowed by 5.3 to 7.4%,
+       because the expander's drain fell by 110 mV across the window on its
+       PMOS diode. The drains are now regulated and the copies are driven
+       from a follower (row 23), and the second whole run gives -0.02 to
+       1.21% (row bow met). The model bench, which is to print the model's
+       and the transistors' zero-input duty, is not built yet.
    * - 4
      - plan review
      - A mirror on vtri switched at its gates. Short devices leak up to 0.7 nA
@@ -160,8 +163,13 @@ run and printed at every corner, but it gates nothing until it is met.
        shielded with vss, and the duty budget has a line for charge kicked
        onto vtri at reversals.
      - duty_zero, step_negative, step_positive and missing_pulses rows on the
-       extracted core. The core is not drawn yet, so these rows run on the
-       schematic with estimated wire loads and this finding is not covered.
+       extracted core (layout key of pdm_integrator in signoff/pdm.toml),
+       whose estimated wire loads are gone. In the second whole run
+       duty_zero is 48.67 to 51.94%, step_negative at most 11.44%,
+       step_positive at least 87.69% and no pulse is missing. The extracted
+       netlist of that run gives 0.06 fF from slope and 0.04 fF from slope_b
+       onto vtri, against the 3 fF of the finding, and 159 fF from vtri to
+       vss, most of it the shield.
    * - 10
      - plan review
      - Noise. The shot noise that the capacitor integrates between a reversal
@@ -292,10 +300,12 @@ run and printed at every corner, but it gates nothing until it is met.
        window's trip points drift by about 3% of a unit count from tt to
        either extreme.
      - serious
-     - A tenth of a unit on ibias (xbiascentre) centres it on the triangle.
-       The zero bench then gives 50.4% at tt, 51.1% at ss_cold and 49.0% at
-       ff_hot. The drift of the trip points is not fixed and uses about 1 pp
-       of the budget at each extreme.
+     - A tenth of a unit on ibias (xbiascentre) centred it on the triangle
+       in the first cut. Once the bow was mended (row 23) it put the duty
+       high, and it was removed. The second whole run gives 50.39% at tt,
+       51.94% at ss_cold and 48.67% at ff_hot, so the spread between the
+       extremes grew to 3.3 pp and ss_cold has 0.06 pp of room. Its cause
+       has not been split.
      - duty_zero, step_negative, step_positive rows at every corner, the
        planted fault ibias_six_units.
    * - 20
@@ -304,9 +314,91 @@ run and printed at every corner, but it gates nothing until it is met.
        the first whole run and 1.16 pp after the fixes of rows 18 and 19,
        against the limit of 1 pp and the budget's 0.75 pp.
      - serious
-     - Not fixed. The Itri copies (xmph, xmpl and xmpo, 8/1 PMOS) run in
-       moderate inversion rather than the strong inversion that the budget
-       assumed, and by hand estimate they give about 1 pp on their own. The
-       window's input mirrors come next. Larger copies change td and the
-       headroom of the expander, so the fix belongs to the next revision.
-     - duty_mismatch row, listed in signoff/pending.
+     - See row 21.
+     - duty_mismatch row.
+   * - 21
+     - review of the first cut
+     - Duty under mismatch. Sigma 1.156 pp over 30 samples at tt (schematic)
+       and 1.52 pp with the first drawn core, against 1 pp. The plan's budget
+       is 0.75 pp.
+     - binding row unmet
+     - The Itri copies are 4/8 PMOS units in strong inversion (row 23), the
+       window's itri_high receivers are 6/6 and its itri_low receivers 4/8,
+       the amplifier's feedback device and copy are two 4/10 in series, and
+       the output comparator's mirrors are long segments with a 1/1 pair.
+       The second whole run gives 0.935 pp. The split by block is kept in
+       the document Mismatch and supply current. The project's row
+       duty_mismatch_margin (0.85 pp) is not met and stands in
+       signoff/pending.
+     - duty_mismatch and duty_mismatch_margin rows (30 samples at tt).
+   * - 22
+     - review of the first cut
+     - Carrier and current under mismatch. The same 30 samples gave 87.5 to
+       111.6 kHz (sigma 7.4% of the mean) and 35.7 to 40.4 uA.
+     - serious
+     - The integrator's itun mirrors are stacks of 2/10 devices in strong
+       inversion, and the compander's iconst receivers are 10/10. The second
+       whole run gives a carrier sigma of 4.3% of the mean and 30.9 to
+       35.1 uA. The integrator's pair, its d5 mirror family and its i4 copy
+       mirror still give 4.3% with mismatch in that block alone, and their
+       sizes are held by the ramp bow and the loop margin, so
+       carrier_mismatch stands in signoff/pending.
+     - carrier_mismatch and supply_current_mismatch rows (30 samples at tt).
+   * - 23
+     - review of the first cut
+     - Triangle linearity. bow_up 5.3 to 6.1% against bow_down 0.8 to 1.6%
+       on the integrator bench, compander bow 5.3 to 7.4%, tone THD 2.00% at
+       tt, mostly even-order.
+     - serious
+     - The compander's expander drain fell across the window, and the Itri
+       copies sat in its stack. The rising ramp is the difference of two
+       mirrored currents (2i - i), so a drift of either ratio with the level
+       shows in it two to three times as strongly as in the falling ramp,
+       which takes one current. The expander now runs at half current with
+       regulated drains on both matched devices, and the copies are
+       strong-inversion units on a follower-driven gate. The compander's bow
+       is met at every corner, and tone THD at tt is 1.12% in the second
+       whole run. The closed-loop ramps still bow by up to 5.13% (rising,
+       ff_hot) and -3.73% (falling, ss_cold), because charge from the
+       window's ithmax source and receivers couples onto pbias and itri_high
+       (design note on the ithmax coupling). ramp_bow_up, ramp_bow_down and
+       tone_thd_target stand in signoff/pending.
+     - bow, ramp_bow_up, ramp_bow_down, tone_thd and tone_thd_target rows.
+   * - 24
+     - review of the first cut
+     - Supply current 36.1, 37.9 and 39.86 uA (ss_cold, tt, ff_hot), against
+       40 uA and a 30 uA target.
+     - serious
+     - The compander dropped one Itri branch and its own compressor diode
+       and copy, and the output comparator's copies are half size. The second
+       whole run gives 31.2, 32.9 and 34.5 uA. The split by block is kept in
+       the document Mismatch and supply current.
+     - supply_current, supply_current_corners, supply_current_target and
+       supply_current_mismatch rows.
+   * - 25
+     - review of the first cut
+     - Carrier centring. 76.5 kHz at ss_cold was 2% inside the limit before
+       the drawn core added its wiring.
+     - minor
+     - The pair current is 0.89 itun (xmt4 against xmt3). The second whole
+       run gives 80.0, 96.3 and 114.0 kHz on the extracted core.
+     - carrier and carrier_margin rows.
+   * - 26
+     - review of the first cut
+     - pdm pulses reached 1.0 V between 5 and 8 us at ff_hot (steps bench),
+       before the first carrier period.
+     - minor
+     - The output comparator holds pdm low from power-up until itri_out
+       first wins (design note on the power-on hold). The startup bench
+       prints the highest pdm level before the first rising slope edge,
+       0.038 to 0.053 V in the second whole run.
+     - power_up_hold row at every corner.
+   * - 27
+     - review of the first cut
+     - xlink in pdm_input_amplifier, an always-on device between ibias and
+       iin, had no reason beside it.
+     - minor
+     - ibias and iin are one node, the summing node. The device is now a
+       one-square rppd strip that joins the two pins, with that reason
+       beside it.
+     - amplifier and amplifier_loop benches.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of a signoff run (schematic, typical corner).
+"""Datasheet plots from the run folders of a signoff run (extracted integrator core, other blocks schematic, typical corner).
 
 Usage: python3 scripts/plots.py RUN_FOLDER OUT_FOLDER, where RUN_FOLDER is the
 configuration's folder under build/signoff (for example build/signoff/pdm).
@@ -29,7 +29,7 @@ def triangle(run, out):
     axis.axhline(4.275, color="gray", linestyle=":", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("Itri (uA)")
-    axis.set_title("Triangle current, integrator bench, tt, schematic", fontsize=9)
+    axis.set_title("Triangle current, integrator bench, tt, extracted core", fontsize=9)
     right = axis.twinx()
     right.plot((time[keep] - start) * 1e6, slope[keep], color="tab:orange", linewidth=0.8, label="slope")
     right.set_ylabel("slope (V)")
@@ -47,7 +47,7 @@ def tone(run, out):
     axes[0].plot((centres[keep] - start) * 1e3, duties[keep] * 100, ".", markersize=3)
     axes[0].set_xlabel("time (ms)")
     axes[0].set_ylabel("duty of each period (%)")
-    axes[0].set_title("1 kHz, 3.2 uApp, tone bench, tt, schematic", fontsize=9)
+    axes[0].set_title("1 kHz, 3.2 uApp, tone bench, tt, extracted core", fontsize=9)
     axes[1].bar(range(1, 9), 20 * np.log10(np.maximum(amplitudes / amplitudes[0], 1e-6)))
     axes[1].set_xlabel("harmonic")
     axes[1].set_ylabel("relative to fundamental (dB)")

@@ -2,9 +2,9 @@
 
 linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the whole triangle of 0.5 to 4.5 uA needs only about 80 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
 
-This is the first cut of the whole modulator at transistor level, with the integrator core drawn and extracted. The real-number model and the datasheet are not built yet. signoff/pending lists them with every row that is not met yet.
+The whole modulator is built at transistor level, and the integrator core is drawn and extracted. The real-number model and the datasheet are not built yet. signoff/pending lists them with every row that is not met yet.
 
-The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 27593 um2 (signoff run signoff/integrator.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
+The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 32050 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 800 fF in all, 170 fF of it on vtri (159 fF to vss, mostly the shield) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
 ## Blocks
 
@@ -26,45 +26,55 @@ The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script th
 | pdm_window_comparator | cells/pdm_window_comparator.spice | bias reference and ratio group, comparisons of Itri with Ithmin and Ithmax, slope latch |
 | pdm_input_amplifier | cells/pdm_input_amplifier.spice | shunt-feedback transresistance amplifier that holds iin and copies ibias plus the input |
 | pdm_output_comparator | cells/pdm_output_comparator.spice | current comparison of itri_out with iin_copy, outputs to logic levels |
-| pdm_modulator | cells/pdm_modulator.spice | top level with estimated wire loads |
+| pdm_modulator | cells/pdm_modulator.spice | top level, with estimated wire loads on the nets between the blocks |
 
 The ports, currents and budgets follow the architecture document, PDM modulator architecture. A positive current into iin raises the duty. The output pdm drives a kit buffer (sg13g2_buf_4).
 
 ## Results
 
-All figures come from the schematic, with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's models. They were printed by one `signoff run signoff/pdm.toml`, made by .ci/run on a clean clone of this revision. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
+The figures come from one `signoff run signoff/pdm.toml` on this revision, with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| carrier | 75 to 125 kHz | 76.5 | 98.0 | 118.8 | zero | met |
-| duty_zero | 48 to 52% | 51.09 | 50.38 | 49.02 | zero | met |
-| duty_mismatch | sigma at most 1 pp | | 1.16 | | zero, 30 samples | pending |
-| step_negative | at most 15% | 10.76 | 11.26 | 11.21 | steps | met |
-| step_positive | at least 85% | 94.44 | 92.17 | 89.34 | steps | met |
+| carrier | 75 to 125 kHz | 80.0 | 96.3 | 113.9 | zero | met |
+| duty_zero | 48 to 52% | 51.94 | 50.39 | 48.67 | zero | met |
+| duty_mismatch | sigma at most 1 pp | | 0.935 | | zero, 30 samples | met |
+| step_negative | at most 15% | 11.26 | 11.44 | 11.21 | steps | met |
+| step_positive | at least 85% | 92.66 | 90.08 | 87.69 | steps | met |
 | missing_pulses | 0 | 0 | 0 | 0 | steps | met |
-| supply_current | at most 40 uA | | 37.9 | | zero | met |
-| tone_thd | at most 3% | | 2.00 | | tone | met |
-| startup | at most 100 us | 33.1 | 26.0 | 20.3 | startup | met |
-| amplifier_margin | at least 45 degrees | 74.8 | 76.2 | 75.2 | amplifier_loop | met |
-| follower_margin | at least 45 degrees | 52.3 | 51.3 | 57.8 | follower_loop | met |
+| supply_current | at most 40 uA | | 32.9 | | zero | met |
+| tone_thd | at most 3% | | 1.12 | | tone | met |
+| startup | at most 100 us | 40.5 | 31.9 | 25.1 | startup | met |
+| amplifier_margin | at least 45 degrees | 68.2 | 69.9 | 68.1 | amplifier_loop | met |
+| follower_margin | at least 45 degrees | 54.0 | 54.3 | 55.1 | follower_loop | met |
 | thd, model_gain | at most 3%, at most 10% | | | | model, not built | pending |
 | dynamic_range, thd_low (stretch) | at least 70 dB, at most 1% | | | | model, not built | not measured |
 
-The project's own rows hold the block benches to the budgets of the plan.
+The project's own rows hold the block benches and the whole modulator to the budgets of the plan.
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| compressor_headroom | at least 0 mV | 283 | 510 | 664 | compander | met |
-| expander_headroom | at least 0 mV | 201 | 433 | 587 | compander | met |
-| bow | at most 2% | 7.4 | 6.1 | 5.3 | compander | pending |
-| reversal_top | at most 200 ns | 122.5 | 115.9 | 100.0 | integrator | met |
-| window_delay_high | at most 200 ns | 60.6 | 49.4 | 44.4 | window | met |
-| window_delay_low | at most 200 ns | 62.0 | 63.3 | 65.4 | window | met |
+| compressor_headroom | at least 0 mV | 56.8 | 68.0 | 80.7 | compander | met |
+| expander_headroom | at least 0 mV | 54.8 | 75.3 | 97.5 | compander | met |
+| bow | -2 to 2% | 1.21 | 0.72 | -0.02 | compander | met |
+| reversal_top | at most 200 ns | 212.7 | 188.7 | 172.7 | integrator | pending |
+| ramp_bow_up | -2 to 2% | 0.83 | 1.23 | 5.13 | integrator | pending |
+| ramp_bow_down | -2 to 2% | -3.73 | -2.77 | -3.22 | integrator | pending |
+| window_delay_high | at most 200 ns | 75.8 | 65.4 | 61.5 | window | met |
+| window_delay_low | at most 200 ns | 93.6 | 99.9 | 107.0 | window | met |
 | latch_power_up | 1 | 1 | 1 | 1 | window | met |
-| output_skew | at most 25 ns | 13.2 | 8.5 | 10.7 | output_comparator | met |
-| amplifier_offset | -6 to 6 nA | -0.9 | 1.3 | 3.3 | amplifier | met |
+| power_up_hold | at most 0.1 V | 0.053 | 0.038 | 0.052 | startup | met |
+| output_skew | at most 25 ns | 19.4 | 11.4 | 21.9 | output_comparator | met |
+| amplifier_offset | -6 to 6 nA | -0.52 | 0.73 | 3.28 | amplifier | met |
+| carrier_margin | 77.3 to 121.2 kHz | 80.0 | 96.3 | 113.9 | zero | met |
+| supply_current_corners | at most 40 uA | 31.2 | 32.9 | 34.5 | zero | met |
+| supply_current_target | at most 34 uA | | 32.9 | | zero | met |
+| supply_current_mismatch | every sample at most 40 uA | | 30.9 to 35.1 | | zero, 30 samples | met |
+| duty_mismatch_margin | sigma at most 0.85 pp | | 0.935 | | zero, 30 samples | pending |
+| carrier_mismatch | sigma/mean at most 0.03 | | 0.043 | | zero, 30 samples | pending |
+| tone_thd_target | at most 1% | | 1.12 | | tone | pending |
 
-The compander bench also prints the slope factor n, which is 1.30 at ss_cold, 1.27 at tt and 1.26 at ff_hot.
+power_up_hold is the highest level of pdm from the start of the supply ramp to the first rising slope edge: the output comparator holds pdm low from power-up until itri_out first wins. The crossings of the ranges and the split of the supply current and of the duty under mismatch by block were run on the same revision, and the documents Crossings of the ranges and Mismatch and supply current in doc/ keep them.
 
 ## Curves
 
@@ -72,7 +82,9 @@ The compander bench also prints the slope factor n, which is 1.30 at ss_cold, 1.
 
 ![Tone](doc/plots/tone_tt.png)
 
-Both plots come from the schematic at tt. The first is Itri and the slope signal on the integrator bench, with Ithmin and Ithmax dotted. The second is the duty of each carrier period over one period of the 1 kHz, 3.2 uApp tone on the tone bench, with its harmonics. `make plots` (scripts/plots.py) generated them from `signoff sim signoff/pdm.toml integrator --corner tt` and `signoff sim signoff/pdm.toml tone --corner tt` on the same netlists, and makes them again from the run folder of a whole `signoff run`.
+![Integrator core](doc/plots/integrator_layout.png)
+
+The first two plots come from the signoff run of signoff/pdm.toml above, at tt, with the extracted integrator core. The first is Itri and the slope signal on the integrator bench, with Ithmin and Ithmax dotted. The second is the duty of each carrier period over one period of the 1 kHz, 3.2 uApp tone on the tone bench, with its harmonics. `make plots` (scripts/plots.py) makes them from the run folder of a whole `signoff run`, and draws the third, the integrator core from `make layout`, with layout/snapshot.py.
 
 ## Use
 
@@ -94,7 +106,7 @@ make test    # the measurement scripts' tests, the layout rule scripts, signoff 
 | cells | one hand-written SPICE subcircuit per block, and the top level |
 | benches | ngspice decks of the whole modulator (zero, steps, tone, startup) and of each block, and the loop-gain benches |
 | scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period), loop_gain.py (phase margin over a sweep of operating points), layout_rules.py (LU.b and wide-metal spacing), plots.py |
-| layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture |
+| layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture (doc/plots/integrator_layout.png) |
 | signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |
 | tests | tests of the measurement scripts, their input cases, and the planted faults |
-| doc | the design review table and the notes on design failures |
+| doc | the design review table, the crossings, the mismatch and supply split, and the notes on design failures |
