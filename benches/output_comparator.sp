@@ -7,7 +7,6 @@ output comparator delays against the input copy level
 .param tstart=14u
 .param tpeak={tstart + (ihigh - ilow)/slew}
 .param tend={2*tpeak - tstart}
-.csparam slew={slew}
 
 * supply
 vdd vsupply 0 pwl(0 0 10u {vdd})
@@ -80,9 +79,6 @@ foreach value $levels
     if index = 3
       echo "td_rise_ns = $&td_rise"
       echo "td_fall_ns = $&td_fall"
-      * edge asymmetry as a current error at the comparison, positive when pdm is too long
-      let offset_na = 0.5*edge_difference*slew
-      echo "offset_na = $&offset_na"
     else
       echo "td_rise_$names[$&index]_ns = $&td_rise"
       echo "td_fall_$names[$&index]_ns = $&td_fall"

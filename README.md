@@ -4,7 +4,7 @@ linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP S
 
 The whole modulator is built at transistor level, and the integrator core is drawn and extracted. The real-number model and the datasheet are not built yet. signoff/pending lists them with every row that is not met yet.
 
-The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 32050 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 800 fF in all, 170 fF of it on vtri (159 fF to vss, mostly the shield) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
+The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 32050 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 800 fF in all, 170 fF of it on vtri (159 fF of that to vss) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
 ## Blocks
 
