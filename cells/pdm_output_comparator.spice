@@ -26,6 +26,12 @@ xiin_copy_cascode compare cascode_p copy_drain vdd sg13_lv_pmos w=3u l=1u as=1.0
 * compare follow the ramp linearly on both edges
 xshunt compare itri_out vss rhigh w=0.5u l=700u
 
+* swing clamp, no current at the decision where compare equals itri_out
+* without it compare strays far on the long side of a short pulse, and with slow resistors the
+* edge that follows came 49 ns late at ff
+xclamp_up compare compare itri_out vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_down itri_out itri_out compare vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * cascode bias, half a unit into a 0.3/10 diode
 xcascode_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcascode_sink cascode_p nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,8 +39,9 @@ xcascode_sink cascode_p nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p
 * pair decides at compare = itri_out, where the copy has exactly the diode drain voltage
 * nmos pair, because the long itri_out diode sits too high for a pmos tail at 1.0 V
 xtail tail nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpair_compare side_compare compare tail vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpair_itri side_itri itri_out tail vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpair_compare side_compare compare tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpair_itri side_itri itri_out tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4 um2, because the pair's offset over the shunt is a duty error
 
 * diode loads, cross-coupled at 0.8 of their width to raise gain without latching
 xload_compare side_compare side_compare vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,8 +51,9 @@ xcross_itri side_itri side_compare vdd vdd sg13_lv_pmos w=0.8u l=1u as=0.272p ad
 
 * current output stage to rail levels, twice the load current
 xsense_compare mirror_n side_compare vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmirror_diode mirror_n mirror_n vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmirror_out decision mirror_n vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmirror_diode mirror_n mirror_n vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmirror_out decision mirror_n vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* l=2u, with l=1u td_fall ran about 5 ns longer than td_rise at ff_hot
 xsense_itri decision side_itri vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-on hold
