@@ -23,3 +23,5 @@ The crossing ff_hot_passive_slow (ff, 1.32 V, 70 C, resistors and capacitors wcs
 | clamp, pair 2/2 and output mirror 1/2 (kept) | 13.8 | 16.8 | 6.2 | 10.4 |
 
 Skew in ns, output_comparator bench, schematic, from `signoff sim signoff/pdm.toml output_comparator --corner C` or, for the crossing, `signoff sim benches/crossings.toml output_comparator --corner ff_hot_passive_slow`, in scratch copies of the project. A lower shunt shortens the excursion but raises the pin-referred offset of the pair, which moves the duty under mismatch, and it left a constant td_fall - td_rise of about 30 ns at ff_hot. The clamp (two diode-connected NMOS in anti-parallel between compare and itri_out) carries no current at the decision and bounds the excursion on both sides. The larger pair lowers the offset of the decision, and the longer output mirror took about 5 ns off the constant part at ff_hot. Both delays grew by about 20 ns.
+
+With mismatch only in the output comparator, 10 samples at tt give a duty sigma of 0.32 pp, against 0.25 pp before the change (zero bench, schematic, scratch copy with mm_ok=0 on every other transistor, `signoff sim signoff/pdm.toml zero --corner tt --schematic --samples 10`). The new devices change which random values each device draws, and 10 samples give the sigma to about a quarter, so the two figures do not separate the designs. By hand, the decision pair's offset over the shunt is about 0.1 pp at 1/1 and the itri_out copy's error of 0.35% about 0.2 pp, so the copy, not the pair, sets this share.
