@@ -12,11 +12,11 @@ xfold gate fold vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * about 0.1 unit
 xsink gate nbias vss vss sg13_lv_nmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
-* feedback device and copy, two 4/10 in series each for a copy error near 0.45%
-xfeedback1 iin gate fa vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
-xfeedback2 fa gate vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
-xcopy1 mirror gate ca vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
-xcopy2 ca gate vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+* feedback device and copy, two 5.6/14 in series each, twice the area of two 4/10 for the duty under mismatch
+xfeedback1 iin gate fa vss sg13_lv_nmos w=5.6u l=14u as=1.064p ad=1.904p ps=5.98u pd=11.88u
+xfeedback2 fa gate vss vss sg13_lv_nmos w=5.6u l=14u as=1.904p ad=1.064p ps=11.88u pd=5.98u
+xcopy1 mirror gate ca vss sg13_lv_nmos w=5.6u l=14u as=1.064p ad=1.904p ps=5.98u pd=11.88u
+xcopy2 ca gate vss vss sg13_lv_nmos w=5.6u l=14u as=1.904p ad=1.064p ps=11.88u pd=5.98u
 
 * regulated cascode holds the copy drain at the summing node voltage
 * the regulator matches the sense device and carries its current through a fold copy, so the copy
