@@ -13,28 +13,34 @@ xmk2 tp itun tc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * in weak inversion gave about 4% of carrier spread on its own
 xmt3 tp tp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* transconductor pair, a current loop forces 0.89 itun in the vtri device
-xm4 d4 vtri s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
-xm5 d5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
-* 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA
-xmp4 d4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* matched to the i5 diode, so both pair drains sit one pmos vgs below vdd at every corner
-xmp4c n4 d4 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the i4 copy mirror sits inside the loop and stays small: larger gate area on n4 either costs
-* phase margin or, with a larger loop capacitor, bows the ramps
-xmn4 n4 n4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn4c cmp n4 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.55u l=10u as=1.207p ad=1.207p ps=7.78u pd=7.78u
+* transconductor pair, a current loop forces 0.82 itun in the vtri device
+xm4 p4 vtri s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
+xm5 p5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
+* 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA. a 200/1 pair
+* stalled the cold start at ff_hot with vtri above the window
+
+* pair cascodes
+xmc4 cmp vcas p4 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+xmc5 d5 vcas p5 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+* one gate for both, so the pair drains differ only by the log of the current ratio, as
+* they did on matched pmos diodes
+xmt6 vcas tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcb vcas vcas s vss sg13_lv_nmos w=0.35u l=10u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* vcas rides a diode above s, so the pair keeps 0.13 to 0.2 V of drain along the ramp and
+* over the corners. at 0.4 um the operating point of the follower_loop bench fails at ss_cold
+
+* current comparison on cmp, xm4 against the itun copy
+xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.28u l=10u as=1.115p ad=1.115p ps=7.24u pd=7.24u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
-xccmp cmp vss cap_cmim w=26u l=26u
-* dominant pole of the loop
+xccmp cmp vss cap_cmim w=18u l=18u
+* dominant pole of the loop. without the i4 copy mirror the loop keeps 57 degrees at 18 um
+* and follows the ramp more closely, which halves the rising-ramp bow. 13 um fell below 45 degrees
 xmls vdd cmp g4 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmlsa g4 tn ls1 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlsb ls1 tn ls2 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlsc ls2 tn vss vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* level shift holds cmp near 0.6 V, so the i4 copy keeps its drain voltage at ff_hot
-xmfb s g4 vss vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-* sinks the pair and itun at 0.15 V of drain
+xmfb s g4 vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a narrow sink raises g4, so cmp stays 0.13 V above the vtri-side cascode drain at ff_hot
 
 * slope mirror, gates always biased
 xmpa d5 d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -24,10 +24,10 @@ NETLIST = globals().get("netlist", "cells/pdm_integrator.spice")
 ROWS = [
     ["ptap", "dummy/xm4", "xm4/5", "xm5/5", "ptap", "xm5/5", "xm4/5", "dummy/xm4", "ptap"],
     ["ptap", "xmk1", "xmt1a", "xmt1b", "ptap", "xmt1c", "xmt2a", "ptap", "xmt2b", "xmt2c", "xmk2", "ptap"],
-    ["ptap", "xmn4", "xmn4c", "ptap", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
+    ["ptap", "xmc4", "xmc5", "ptap", "xmcb", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
      "ptap"],
     ["ptap", "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5a", "xmt5b", "ptap", "xmin", "xmskn", "ptap"],
-    ["ntap", "xmt3", "xmt4", "ntap", "xmp4", "xmp4c", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
+    ["ntap", "xmt3", "xmt4", "ntap", "xmt6", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
      "dummy/xmpa", "ntap", 1.0, "xmpd", "xmip", "xmskp", "ntap"],
 ]
 
