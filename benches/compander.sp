@@ -15,7 +15,7 @@ xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd
 * vtri swept from a bench source, itri copies into receiving diodes
 vtri vtri 0 0.3
 xcompander vdd 0 iconst vconst vtri itri_high itri_low itri_out nbias pbias pdm_compander
-xhigh itri_high itri_high 0 0 sg13_lv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhigh itri_high itri_high 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xlow itri_low itri_low 0 0 sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsense itri_out out_diode 0
 xout_a1 out_diode out_diode oa1 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u

@@ -20,7 +20,7 @@ citun itun 0 0.5p
 * blocks and their receiving diodes
 xcompander vdd 0 iconst vconst vtri itri_high itri_low itri_out nbias pbias pdm_compander
 xintegrator vdd 0 itun vconst vtri slope slope_b pdm_integrator
-xhigh itri_high itri_high 0 0 sg13_lv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhigh itri_high itri_high 0 0 sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xlow itri_low itri_low 0 0 sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vsense itri_out out_diode 0
 xout_a1 out_diode out_diode oa1 0 sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u

@@ -8,17 +8,26 @@ xpgen pgen nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xpgencas pbias iref pgen vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ratio group 1:2:5:9, fingers of one unit
-xthmin low pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ratio group 1:2:5:9
+* xthmin and xbias are two parallel pairs of series units, four times a unit's area at its w/l,
+* because they set the zero-input duty under mismatch. xthmax stays at one device a unit, since its
+* channel charge reaches pbias whenever it leaves saturation.
 xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xbias ibias pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
+xthmina thmin_a pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminac low pbias thmin_a vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb thmin_b pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminbc low pbias thmin_b vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbiasa bias_a pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
+xbiasac ibias pbias bias_a vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
+xbiasb bias_b pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
+xbiasbc ibias pbias bias_b vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xthmax hmain pbias vdd vdd sg13_lv_pmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u
 
 * high comparison, itri_high against ithmax
 * the cascode keeps the large ithmax drain off the comparison node, which cuts td_high from 160 to 40 ns
-xhdiode itri_high itri_high vss vss sg13_lv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xhcopy high itri_high vss vss sg13_lv_nmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* larger receivers match better, but their gate capacitance on itri_high bows the falling ramp
+xhdiode itri_high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xhcopy high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 8/8 for matching, which slows td_high from about 65 to 100 ns
 xhcas high vss hmain vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * low comparison, itri_low against ithmin
