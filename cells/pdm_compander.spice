@@ -12,9 +12,11 @@ xm1 e1 vconst vref vss sg13_lv_nmos w=450u l=1u ng=50 as=153p ad=153p ps=934u pd
 xm1c d1 gc e1 vss sg13_lv_nmos w=200u l=1u ng=20 as=68p ad=68p ps=413.6u pd=413.6u
 xcc1 d1 vss cap_cmim w=100u l=100u
 * d1 compares the iconst copy with the compressor current, dominant pole of the compressor loop
-xm1ls vdd d1 vconst vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1lsb vconst nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1ls vdd d1 vconst vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1lsb vconst nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * strong-inversion shift keeps d1 above e1 at ff_hot and below the xmpcc limit at ss_cold
+* two units at the same vgs, because the integrator pair's gate on vconst pulls it at each reversal
+* and one unit let the compressor loop ring there, which bowed the rising ramp by 5% at ff_hot
 
 * cascode gate, e1 about 0.2 V above vref
 xmgb gc pbias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,8 +46,8 @@ xmpo itri_out pgc vdd vdd sg13_lv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36
 * copy-gate follower
 * xmpd's drain drives pg through a follower instead of a diode, so the copies' vsg stays out of
 * the expander's stack at ss_cold and the gate node keeps its speed at the bottom of the window
-xmbf vdd expd pg vss sg13_lv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-* wide for a small vgs, or xmpd nears triode at the bottom of the window at ff_hot
+xmbf vdd expd pg vss sg13_lv_nmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u
+* wide for a small vgs, or xmpd nears triode at the bottom of the window at ff_hot and sf_hot_high
 xmbs pg nbias vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcex expd vss cap_cmim w=6u l=6u
 * dominant pole of the copy-gate loop
@@ -56,6 +58,10 @@ xrcp pg pgc vss rhigh w=0.5u l=10u
 xmvb vb pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr vb vb vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * strong-inversion vgs less the follower's weak-inversion vgs, so vref is 0.15 to 0.2 V and rises at ff_hot
+xcvb vb vss cap_cmim w=31u l=31u
+* pbias steps by about 2 mV at each reversal when the window's xthmax enters or leaves triode, and
+* xmvb carries the step to vref; the lag of about 0.3 us on vb moves that shift from the turn into
+* the first part of each ramp, where it offsets the integrator's fast start
 xmfx fx pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcfx fx vss cap_cmim w=24u l=24u
 * dominant pole of the follower loop, below the vref and level-shift poles
