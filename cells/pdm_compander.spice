@@ -15,8 +15,8 @@ xcc1 d1 vss cap_cmim w=100u l=100u
 xm1ls vdd d1 vconst vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm1lsb vconst nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 * strong-inversion shift keeps d1 above e1 at ff_hot and below the xmpcc limit at ss_cold
-* two units at the same vgs, because the integrator pair's gate on vconst pulls it at each reversal
-* and one unit let the compressor loop ring there, which bowed the rising ramp by 5% at ff_hot
+* two units at the same vgs halve the source impedance. the integrator pair's gate pulls vconst at
+* each reversal, and with one unit the compressor loop rang and bowed the rising ramp by 5% at ff_hot
 
 * cascode gate, e1 about 0.2 V above vref
 xmgb gc pbias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,9 +59,10 @@ xmvb vb pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr vb vb vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * strong-inversion vgs less the follower's weak-inversion vgs, so vref is 0.15 to 0.2 V and rises at ff_hot
 xcvb vb vss cap_cmim w=31u l=31u
-* pbias steps by about 2 mV at each reversal when the window's xthmax enters or leaves triode, and
-* xmvb carries the step to vref; the lag of about 0.3 us on vb moves that shift from the turn into
-* the first part of each ramp, where it offsets the integrator's fast start
+* pbias steps by about 2 mV at each reversal as the window's xthmax enters or leaves triode, and xmvb
+* passes the step to vref. the 0.3 us lag on vb moves that shift from the turn into the start of each
+* ramp, where it offsets the integrator's fast start. it must be sized again if the window's high
+* comparison changes
 xmfx fx pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcfx fx vss cap_cmim w=24u l=24u
 * dominant pole of the follower loop, below the vref and level-shift poles

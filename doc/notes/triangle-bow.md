@@ -25,3 +25,102 @@ With the drain held still, the law's n is the device's own (1.22 at every corner
 ## Zero-input duty after the fix
 
 The window comparator's xbiascentre (a tenth of a unit on ibias) was added to centre ibias on a triangle whose bow lifted its middle. With the bow gone, the zero bench gives 51.7% at tt, 53.0% at ss_cold and 50.0% at ff_hot (schematic), so duty_zero fails at ss_cold. With xbiascentre removed in a scratch copy of the window comparator, the same bench gives 51.7% at ss_cold and 48.5% at ff_hot (schematic). The spread between the two corners grew from 2.1 pp in the first cut to 3.0 pp, and its cause has not been split yet. The carriers are 114.5 kHz at tt, 95.5 kHz at ss_cold and 133.4 kHz at ff_hot (zero bench, schematic), a ratio of 1.40 between the extremes against 1.55 before, so the carrier must be centred again with Itun.
+
+## Bow of the ramps in the closed loop
+
+The integrator bench measures the bow of each ramp of itri_out in the closed triangle loop, with the integrator's extracted core. Before the changes below it gave the figures in the first row of the table, so ramp_bow_up failed at ff_hot and ramp_bow_down failed at every corner. The compander change that fixes them is described after the split.
+
+### Split by cause
+
+The split was run in a scratch copy of the integrator bench, outside CI. It uses the deck and cells netlist that signoff writes for the bench (extracted core), run with ngspice directly, and takes bow_up, bow_down and the top reversal from the saved waveform with the bench's own definitions. On the unchanged design it agrees with signoff within 0.05 points of bow and 6 ns of reversal. Each row changes one thing in that copy.
+
+| Case, bow_up / bow_down in %, scratch copy, extracted core | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Design as it was (`signoff sim signoff/pdm.toml integrator`) | 1.23 / -2.77 | 0.83 / -3.73 | 5.13 / -3.21 |
+| Expander current times two, taken before the copies | 0.80 / -2.65 | 0.45 / -3.88 | 4.52 / -2.92 |
+| Ideal exponential compander | 1.88 / -4.58 | 1.00 / -4.98 | 2.85 / -4.70 |
+| Compander's pbias held at its mean by a source | 2.16 / -4.96 | 0.76 / -4.79 | 8.48 / -6.10 |
+| Integrator's vconst gate fed from an ideal buffer | 1.44 / -2.69 | not run | 0.64 / -3.13 |
+
+The ideal compander is a behavioural law, Iconst exp((vtri - vconst)/nUT) with Iconst fixed at 0.95 uA, vconst fixed, and nUT set to the compander's own mid-window figure (31.7, 28.7 and 36.2 mV at tt, ss_cold and ff_hot, DC run of the compander bench). With it the loop still bows by 1.0 to 2.9% up and -4.6 to -5.0% down. Most of the bow therefore comes from the integrator. Its odd part (half the difference of the two bows) is 3.0 to 3.8% at every corner, and a static law in the compander cannot cancel it, because it speeds both ramps just after each reversal.
+
+The compander changed these figures through three paths.
+
+- The copies. They lag the expander by tens of nanoseconds, and add about 0.4 to 0.6 points to bow_up.
+- vconst at ff_hot. The integrator pair's gate on vconst (xm5) pulls it at each reversal. vconst was driven by a one-unit level shift (xm1ls) of about 370 kOhm, and the compressor loop (0.28 MHz crossover) rang for about 2 us after the bottom reversal, with vconst - vref moving by 2.5 mV. This gave most of the 5.13% at ff_hot.
+- vref and pbias. When Itri nears Ithmax, the window comparator's xthmax enters or leaves triode, and its drain (hmain) couples into pbias. pbias is about 2.4 mV lower on the rising ramp than on the falling one at tt. Through xmvb and xmr this moves vb, and so vref, by about the same amount. The shift partly cancels the integrator's fast start on each ramp, but it also arrives at the turn and keeps Itri rising after the top reversal. That accounts for about 130 ns of the 213 ns top reversal at ss_cold.
+
+### Trials
+
+All trials below are in the scratch copy of the integrator bench (extracted core) unless a row says otherwise. The names refer to the devices of the compander.
+
+| Trial | Corner | bow_up % | bow_down % | Top reversal ns |
+|---|---|---|---|---|
+| xm1ls 1/8 on two units of xm1lsb (same vgs, twice the gm) | tt | 1.08 | -2.71 | 190 |
+| same | ff_hot | 1.61 | -3.11 | 173 |
+| same, with xmbf 80/1 | ss_cold | 1.46 | -3.74 | 218 |
+| same, with xrcp 0.5/7 | ss_cold | 1.53 | -3.89 | 197 |
+| same, with xrcp 0.5/5 and xcex 8 by 8 um | ss_cold | 1.63 | -4.02 | 197 |
+| same, with xrcp 0.5/5 and xcex 8 by 8 um | ff_hot | 1.91 | -3.46 | 164 |
+| previous row, xmvb's gate on a fixed source | ss_cold | 1.35 | -4.69 | 76 |
+| previous row, xmfx and xmfs on a fixed source instead | ss_cold | 1.65 | -3.08 | 210 |
+| previous row, xmgb on a fixed source instead | ss_cold | 1.65 | -3.91 | 197 |
+| xmvb's gate through rhigh 0.5/40 and 40 by 40 um to vdd | tt | 0.08 | -0.14 | 90 |
+| same | ss_cold | 0.11 | -0.56 | 94 |
+| same | ff_hot | 1.40 | -0.97 | 95 |
+| capacitor on vb, 20 by 20 um, xrcp 0.5/10 and xcex 6 by 6 um | ss_cold | 0.95 | -2.33 | 165 |
+| capacitor on vb, 28 by 28 um | ss_cold | 0.30 | -1.23 | 119 |
+| capacitor on vb, 28 by 28 um | ff_hot | -1.02 | 0.52 | 107 |
+| capacitor on vb, 31 by 31 um | tt | -1.22 | 0.72 | 107 |
+| capacitor on vb, 31 by 31 um | ss_cold | 0.02 | -0.70 | 111 |
+| capacitor on vb, 31 by 31 um | ff_hot | -0.92 | 1.06 | 104 |
+| capacitor on vb, 34 by 34 um | ss_cold | -0.25 | -0.17 | 112 |
+| capacitor on vb, 34 by 34 um | ff_hot | -0.65 | 1.51 | 103 |
+| capacitor on vb, 40 by 40 um | ss_cold | -0.64 | 0.78 | 103 |
+| capacitor on vb, 40 by 40 um | ff_hot | 0.32 | 2.09 | 93 |
+
+The two-unit level shift removes the ringing of vconst, and with it most of the bow at ff_hot. A faster copy path (shorter xrcp) shortens the reversal by only 20 ns, because the expander current itself keeps rising after the turn while vref settles.
+
+The rhigh filter on xmvb's gate met every target, but it adds a node that the follower_loop bench has no nodeset for. In its integrator case bottom_down at tt the operating point settled with Itri at 23 nA, and the bench reported 47.7 degrees (`signoff sim signoff/pdm.toml follower_loop --corner tt` in a scratch copy of the project, schematic). It was dropped for a capacitor on vb itself. vb is the gate of the follower xmf and lies outside every loop, and the diode xmr (about 400 kOhm) with the capacitor gives a lag of about 0.3 us. A larger capacitor moves both bows up at ff_hot faster than at ss_cold, and 31 by 31 um centres them.
+
+### Result
+
+The compander now has xm1ls at 1/8 on two units of xm1lsb, xmbf at 80/1, and xcvb (31 by 31 um) on vb. xrcp and xcex keep their sizes.
+
+| Row, signoff sim, extracted core | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| reversal_top (ns) | 107.4 | 111.3 | 104.5 | `signoff sim signoff/pdm.toml integrator --corner tt,ss_cold,ff_hot -j 2` |
+| ramp_bow_up (%) | -1.23 | 0.02 | -0.92 | same |
+| ramp_bow_down (%) | 0.72 | -0.70 | 1.06 | same |
+
+Note that the ramp bows now rely on the pbias coupling from the window comparator's xthmax. If the high comparison of the window comparator is changed so that xthmax stays out of triode, the capacitor on vb must be sized again, and the odd part of the integrator's bow (3.0 to 3.8% with an ideal compander) will show in full. The lasting fix for that part belongs in the integrator. The integrator bench was not run at the crossings.
+
+### Compander bench at sf_hot_high
+
+At sf_hot_high (sf, 1.32 V, 70 C) the compander bench gave a bow of -3.00% in the last run of make crossings. With a slow NMOS and a fast PMOS, the follower xmbf needs about 240 mV of vgs at the bottom of the window, which leaves xmpd with only 141 mV of source-drain voltage, so the copies give more at the bottom. This is the case that the ff_hot note above describes, at a worse corner. A wider follower lowers its vgs in weak inversion.
+
+| Trial, compander bench, DC run outside CI, schematic | sf_hot_high | ff_hot | tt | ss_cold |
+|---|---|---|---|---|
+| xmbf 40/1 (before) | -3.00 | -0.02 | 0.72 | 1.21 |
+| xmbf 80/1 | -0.38 | 0.43 | 0.84 | 1.24 |
+| xmbf 160/1 | 0.45 | 0.58 | 0.88 | 1.26 |
+| copies and xmpd at 4/10, xmbf 40/1 | -1.60 | 0.13 | 0.69 | 1.26 |
+
+xmbf is now 80/1, which keeps the copy-gate loop's margin (next section).
+
+### Rows after the change
+
+| Row, signoff sim, schematic | tt | ss_cold | ff_hot | Before (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| bow (%) | 0.84 | 1.24 | 0.43 | 0.72 / 1.21 / -0.02 |
+| compressor_headroom (mV) | 68.1 | 56.6 | 81.2 | 68.0 at tt, others not rerun |
+| expander_headroom (mV) | 75.3 | 54.6 | 97.9 | 75.3 at tt, others not rerun |
+| least margin of the compander's loops (deg) | 63.9 | 67.0 | 58.0 | 57.9 at tt, 55.1 at ff_hot, above 54.6 at ss_cold |
+| least margin of the integrator's loop (deg) | 55.9 | 54.2 | 62.9 | 54.3 at tt, 54.0 at ss_cold |
+| carrier_margin (kHz, zero bench) | 95.1 | 79.3 | 112.3 | 96.3 / 80.0 / 113.9 |
+| duty_zero (%, zero bench) | 50.33 | 51.85 | 48.68 | 50.39 / 51.94 / 48.67 |
+| supply current (uA, zero bench) | 33.37 | 31.69 | 35.04 | 32.90 / 31.22 / 34.54 |
+
+The commands were `signoff sim signoff/pdm.toml compander --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/pdm.toml follower_loop --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/pdm.toml zero --corner tt,ss_cold,ff_hot -j 2 --samples 0`, the zero bench with the extracted core. The figures before come from the same commands on the previous commit, except where the row says otherwise. The supply_current_target row holds at tt (33.37 against 34 uA), and the extra 0.47 uA is the second unit of xm1lsb.
+
+At the crossings the compander bench gives a bow of -0.38% at sf_hot_high, 0.72% at fs_hot_high, 0.90% at sf_cold_low, 1.03% at fs_cold_low, 1.38% at ff_hot_low and 0.93% at ss_cold_high, with both headroom rows met (`signoff sim benches/crossings.toml compander --corner sf_hot_high,fs_hot_high,sf_cold_low,fs_cold_low,ff_hot_low,ss_cold_high -j 2`, schematic). The passive crossings were not run on the compander bench.
