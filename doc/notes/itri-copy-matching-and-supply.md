@@ -16,7 +16,7 @@ A copy error e (relative) of itri_out moves the zero-input duty by 0.625 e, of i
 
 These figures come from a DC Monte Carlo run outside CI with the kit's mos_tt_mismatch library and 30 ngspice seeds, with a 0 V source in series with the expander's cascode to measure Itri. They are not signoff's seeds.
 
-The copies were not changed when the vconst level shift, the copy-gate follower and vb were resized for the ramp bow. With mismatch only in the compander, the zero-input duty has a sigma of 0.077 pp and the carrier a sigma/mean of 0.012 over 10 samples at tt, against 0.08 pp before (`python3 /tmp/split/make_group.py` with the group `pdm_compander:x.*`, then `signoff sim signoff/pdm.toml zero --corner tt --schematic --samples 10 -j 2` in that copy, schematic). The figure before was not run again here.
+The copies were not changed when the vconst level shift, the copy-gate follower and vb were resized for the ramp bow. With mismatch only in the compander, the zero-input duty has a sigma of 0.077 pp and the carrier a sigma/mean of 0.012 over 10 samples at tt, against 0.08 pp before (`signoff sim signoff/pdm.toml zero --corner tt --schematic --samples 10 -j 2` in a scratch copy of the project with mm_ok=0 on every transistor outside the compander, schematic). The figure before was not run again here.
 
 ## Law gain
 
