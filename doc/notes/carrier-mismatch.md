@@ -64,7 +64,7 @@ The drawn core passes DRC and LVS, and the planted fault integrating_cap_drawn_s
 
 In the long-mirror revision xm4's drain sat on the PMOS diode xmp4, and a copy of its current went through xmp4c and the NMOS mirror xmn4 and xmn4c to cmp, where it met the itun copy from xmt4. Those four small devices gave most of the remaining spread, and the nodes d4 and n4 each added a pole to the loop.
 
-xm4's drain current now reaches cmp directly. Both pair drains are cascoded from one gate (xmc4 to cmp, xmc5 to the d5 diode), so their voltages differ only by the log of the current ratio, as they did on matched PMOS diodes (see the note "Weak-inversion pairs: drain-voltage sensitivity"). The cascode gate vcas is a diode (xmcb) fed by a PMOS copy of itun (xmt6) and stands on s, so the pair keeps 0.13 to 0.25 V of drain along the ramp and over the corners. Its current returns through xmfb. The sink xmfb went from 20/1 to 4/1, which raises g4 and with it cmp by 0.10 to 0.16 V. Without that the vtri-side cascode had only 0.02 to 0.13 V of drain at ff_hot.
+xm4's drain current now reaches cmp directly. Both pair drains are cascoded from one gate (xmc4 to cmp, xmc5 to the d5 diode), so their voltages differ only by the log of the current ratio, as they did on matched PMOS diodes (see the note "Weak-inversion pairs: drain-voltage sensitivity"). The cascode gate vcas is a diode (xmcb) fed by a PMOS copy of itun (xmt6) and stands on s, so the pair keeps 0.13 to 0.25 V of drain along the ramp and over the corners. The bias current of xmcb returns through xmfb. The sink xmfb went from 20/1 to 4/1, which raises g4 and with it cmp by 0.10 to 0.16 V. Without that the vtri-side cascode had only 0.02 to 0.13 V of drain at ff_hot.
 
 The copy mirror had a systematic error of about -10% (0.455 against 0.508 uA in xm4 at tt in a DC run), so xmt4 went from 3.55 to 3.28 um to keep the carrier centred. The faster loop allowed xccmp to shrink from 26 to 18 um, which brought the ramps closer to the law. The xmp4 and xmp4c branches are gone and xmt6 adds 0.14 uA, so the supply current fell by 0.7 uA.
 
@@ -77,7 +77,7 @@ The copy mirror had a systematic error of about -10% (0.455 against 0.508 uA in 
 | xmt4 | 3.28/10 PMOS | itun copy that sets the pair current (0.82 itun) |
 | xccmp | 18 by 18 um cap_cmim | loop capacitor, was 26 by 26 um |
 
-The operating point of the follower_loop bench depends on xmcb in a way that no design reason explains. At 0.3 um the tt case at the bottom of the window with the slope down settled with vtri at 0.12 V and about 12 uA in xm5, which the bench servo (5 uA at most) cannot pull back, and the integrator loop then reads 20 dB of DC gain. At 0.4 um the operating point of compander_vref at 4.5 uA failed at ss_cold. Widths of 0.35, 0.45 and 0.5 um converged in every deck of the bench at the three corners, and 0.35 um gives the most drain voltage. The check reran each deck's operating point with the candidate netlist and compared Itri with its set value. It was a script outside CI and is not part of the project.
+The operating point of the follower_loop bench turned out to be sensitive to the width of xmcb. At 0.3 um the tt case at the bottom of the window with the slope down settled with vtri at 0.12 V and about 12 uA in xm5, which the bench servo (5 uA at most) cannot pull back, and the integrator loop then reads 20 dB of DC gain. At 0.4 um the operating point of compander_vref at 4.5 uA failed at ss_cold. Widths of 0.35, 0.45 and 0.5 um converged in every deck of the bench at the three corners, and 0.35 um gives the most drain voltage. The check reran each deck's operating point with the candidate netlist and compared Itri with its set value. It was a script outside CI and is not part of the project.
 
 ### Split after the change
 
@@ -88,11 +88,11 @@ A DC run outside CI, different from the one above, holds Itri at 2.375 uA throug
 | whole integrator | | 2.09% |
 | pair (xm4, xm5) | 100/1 | 1.98% |
 | slope mirror PMOS (xmpa, xmpb, xmpc) | 2/4 | 1.69% |
-| itun mirrors (xmt1 to xmt4, xmk1, xmk2) | 2/10 stacks, 4/10, 3.28/10 | 0.88% |
+| itun mirrors (xmt1 to xmt4, xmk1, xmk2) | 2/10 stacks, 4/10, 3.2/10 | 0.88% |
 | slope mirror NMOS (xmna, xmnb) | 1/4 | 0.42% |
 | cascodes and their bias (xmc4, xmc5, xmcb, xmt6) | | 0.23% |
 
-The run was made with xmt4 at 3.2 um and xccmp at 26 um, which do not change the split. The pair and the slope mirror PMOS are now the largest terms. Larger sizes for both were tried (table below) and cost bow or start-up.
+The run was made with xmt4 at 3.2 um and was not repeated at 3.28 um. The DC run does not see xccmp. The pair and the slope mirror PMOS are now the largest terms. Larger sizes for both were tried (table below) and cost bow or start-up.
 
 ## Trials of the current comparison
 
@@ -136,12 +136,16 @@ Against the long-mirror revision on the extracted core, bow_up went from 1.2 and
 
 The drawn core passes DRC, LVS and the rule scripts (`make rules` prints counts of 0), and the planted fault integrating_cap_drawn_short still applies and is caught (`signoff run signoff/integrator.toml -j 2 --only drc,lvs,faults`). The carrier row of signoff/integrator.toml was last run in full with xccmp at 26 um (98.37, 80.61 and 113.37 kHz). With 18 um the same zero bench on the extracted core gives the carrier figures in the table above.
 
-The carrier spread of this revision under mismatch has not been run yet.
+Under mismatch the whole modulator with the extracted core gives a carrier sigma/mean of 0.0301 over 30 samples at tt (mean 98.09 kHz, sigma 2.95 kHz), against 0.043 for the long-mirror revision, so carrier_mismatch still misses its 0.03 by a small margin (`signoff sim signoff/pdm.toml zero --corner tt --samples 30 -j 2`). Two samples stand out (106.35 kHz in sample 14 and 105.87 kHz in sample 16), and the other 28 lie between 92.9 and 101.8 kHz. The same run gives a duty sigma of 0.795 pp, which now meets duty_mismatch_margin (0.85 pp), and at most 34.53 uA of supply current in any sample.
+
+With mismatch only in the integrator the carrier spread was not rerun for this revision.
 
 ## Open points
 
-- The carrier spread under mismatch of this revision is not measured yet.
-- bow_down at ss_cold and ff_hot and reversal_top at ss_cold are still outside their limits.
+- carrier_mismatch misses by 0.0001 (0.0301 against 0.03). The pair (xm4, xm5) and the slope mirror PMOS (xmpa, xmpb) are the largest terms left. Their gate area bows the rising ramp, and a 200/1 pair stalled the triangle at ff_hot. Neither sample 14 nor sample 16 has been traced to a block.
+- bow_down at ss_cold and ff_hot (-2.47 and -2.13%) and reversal_top at ss_cold (209.8 ns) are still outside their limits. reversal_top at tt is 198.5 ns.
+- The integrator bench at ss_cold stopped with 'timestep too small' after its measures, so signoff reports its rows there as not measured.
+- The notes "Weak-inversion pairs: drain-voltage sensitivity" and "Integrator follower headroom at ff_hot" still describe xm4's drain on the PMOS diode xmp4, which is gone.
 
 ## Failures met
 
