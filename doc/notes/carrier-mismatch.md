@@ -136,13 +136,13 @@ Against the long-mirror revision on the extracted core, bow_up went from 1.2 and
 
 The drawn core passes DRC, LVS and the rule scripts (`make rules` prints counts of 0), and the planted fault integrating_cap_drawn_short still applies and is caught (`signoff run signoff/integrator.toml -j 2 --only drc,lvs,faults`). The carrier row of signoff/integrator.toml was last run in full with xccmp at 26 um (98.37, 80.61 and 113.37 kHz). With 18 um the same zero bench on the extracted core gives the carrier figures in the table above.
 
-Under mismatch the whole modulator with the extracted core gives a carrier sigma/mean of 0.0301 over 30 samples at tt (mean 98.09 kHz, sigma 2.95 kHz), against 0.043 for the long-mirror revision, so carrier_mismatch still misses its 0.03 by a small margin (`signoff sim signoff/pdm.toml zero --corner tt --samples 30 -j 2`). Two samples stand out (106.35 kHz in sample 14 and 105.87 kHz in sample 16), and the other 28 lie between 92.9 and 101.8 kHz. The same run gives a duty sigma of 0.795 pp, which now meets duty_mismatch_margin (0.85 pp), and at most 34.53 uA of supply current in any sample.
+Under mismatch the whole modulator with the extracted core gives a carrier sigma/mean of 0.03005 over 30 samples at tt (mean 98.09 kHz, sigma 2.95 kHz), against 0.043 for the long-mirror revision, so carrier_mismatch still misses its 0.03 by a small margin (`signoff sim signoff/pdm.toml zero --corner tt --samples 30 -j 2`). Two samples stand out (106.35 kHz in sample 14 and 105.87 kHz in sample 16), and the other 28 lie between 92.9 and 101.8 kHz. The same run gives a duty sigma of 0.795 pp, which now meets duty_mismatch_margin (0.85 pp), and at most 34.53 uA of supply current in any sample.
 
-With mismatch only in the integrator the carrier spread was not rerun for this revision.
+With mismatch only in the integrator, 12 samples at tt give a carrier sigma/mean of 0.0221 (mean 98.91 kHz, zero bench, schematic, project copied by the script that appends mm_ok=0 to every transistor outside the integrator, then `signoff sim signoff/pdm.toml zero --corner tt --schematic --samples 12 -j 2`). Only 12 samples were run, for lack of time, so samples 14 and 16 of the whole run are not covered. The first 12 samples of the whole run give 0.0208, so the integrator still carries almost all of the spread. The integrator-only figure was 0.0427 for the long-mirror revision.
 
 ## Open points
 
-- carrier_mismatch misses by 0.0001 (0.0301 against 0.03). The pair (xm4, xm5) and the slope mirror PMOS (xmpa, xmpb) are the largest terms left. Their gate area bows the rising ramp, and a 200/1 pair stalled the triangle at ff_hot. Neither sample 14 nor sample 16 has been traced to a block.
+- carrier_mismatch misses by 0.00005 (0.03005 against 0.03), and the integrator alone is at 0.0221 over 12 samples against the aim of 0.02. The pair (xm4, xm5) and the slope mirror PMOS (xmpa, xmpb) are the largest terms left. Their gate area bows the rising ramp, and a 200/1 pair stalled the triangle at ff_hot. Neither sample 14 nor sample 16 has been traced to a block.
 - bow_down at ss_cold and ff_hot (-2.47 and -2.13%) and reversal_top at ss_cold (209.8 ns) are still outside their limits. reversal_top at tt is 198.5 ns.
 - The integrator bench at ss_cold stopped with 'timestep too small' after its measures, so signoff reports its rows there as not measured.
 - The notes "Weak-inversion pairs: drain-voltage sensitivity" and "Integrator follower headroom at ff_hot" still describe xm4's drain on the PMOS diode xmp4, which is gone.
