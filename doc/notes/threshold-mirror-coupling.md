@@ -88,8 +88,10 @@ These come from `signoff sim signoff/pdm.toml BENCH --corner CORNER --samples 0`
 
 With mismatch only in the window comparator, the zero-input duty sigma is 0.403 pp over 10 samples at tt, against 0.586 pp for the first cut (schematic, same scratch-copy procedure as above).
 
-WHOLE30
+The whole modulator gives a zero-input duty sigma of 0.705 pp over 30 samples at tt with the extracted integrator core (`signoff sim signoff/pdm.toml zero --corner tt --samples 30 -j 2`), against 0.935 pp before, so duty_mismatch_margin is met. The same run gives carrier_mismatch 0.0396 (still missed) and supply current from 30.66 to 34.77 uA over the samples.
+
+The window-bench split on the kept change, with the same script and 20 samples, gives 0.41 pp for the itri_high receivers, 0.18 pp for the ratio group and 0.18 pp for the gain stages, pull-ups, cascode and logic. The low receivers and the reference were not rerun, and they are unchanged.
 
 ## Where it stands
 
-ramp_bow_down is still missed at every corner, reversal_top at ss_cold and ramp_bow_up at ff_hot, each by less than in the first cut. The high receivers remain the largest part of the window's share. Larger receivers need either a trip point that follows the diode voltage or a faster decision, because td_high and the ramp at ff_hot limit them. A pbias held at low impedance by an active stage, rather than by a capacitor, has not been tried.
+ramp_bow_down is still missed at every corner, reversal_top at ss_cold and ramp_bow_up at ff_hot, each by less than in the first cut. The high receivers remain the largest part of the window's share. Receivers of 10/10 were only run together with a pbias capacitor, so their own effect on the ramp at ff_hot is not known. Longer receivers would need a trip point that follows the diode voltage. A pbias held at low impedance by an active stage, rather than by a capacitor, has not been tried.
