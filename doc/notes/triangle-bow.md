@@ -83,17 +83,38 @@ The two-unit level shift removes the ringing of vconst, and with it most of the 
 
 The rhigh filter on xmvb's gate met every target, but it adds a node that the follower_loop bench has no nodeset for. In its integrator case bottom_down at tt the operating point settled with Itri at 23 nA, and the bench reported 47.7 degrees (`signoff sim signoff/pdm.toml follower_loop --corner tt` in a scratch copy of the project, schematic). It was dropped for a capacitor on vb itself. vb is the gate of the follower xmf and lies outside every loop, and the diode xmr (about 400 kOhm) with the capacitor gives a lag of about 0.3 us. A larger capacitor moves both bows up at ff_hot faster than at ss_cold, and 31 by 31 um centres them.
 
+### Power-up with the capacitor on vb
+
+With xcvb from vb to vss, the startup bench failed power_up_hold at ff_hot (early_pdm_v 0.84 V against 0.052 V before, first slope edge at 6.37 us against 5.48 us) and stopped at ss_cold with a time step too small at 147 us, where it gave 40.5 us before (`signoff sim signoff/pdm.toml startup --corner ...`, extracted core). The capacitor held vb low while the supply ramped, so vref and the law came up late. Without xcvb the ff_hot case gave 0.052 V. With xcvb from vb to vdd it gives 0.052 V and 25.4 us at ff_hot and 0.053 V and 40.6 us at ss_cold, and vdd is a small-signal ground, so the lag on vb is unchanged. The startup bench was not run again at tt with the capacitor to vdd (0.038 V and 32.2 us with it to vss).
+
 ### Result
 
-The compander now has xm1ls at 1/8 on two units of xm1lsb, xmbf at 80/1, and xcvb (31 by 31 um) on vb. xrcp and xcex keep their sizes.
+The compander now has xm1ls at 1/8 on two units of xm1lsb, xmbf at 80/1, and xcvb (31 by 31 um) from vb to vdd. xrcp and xcex keep their sizes.
 
 | Row, signoff sim, extracted core | tt | ss_cold | ff_hot | Command |
 |---|---|---|---|---|
-| reversal_top (ns) | 107.4 | 111.3 | 104.5 | `signoff sim signoff/pdm.toml integrator --corner tt,ss_cold,ff_hot -j 2` |
-| ramp_bow_up (%) | -1.23 | 0.02 | -0.92 | same |
-| ramp_bow_down (%) | 0.72 | -0.70 | 1.06 | same |
+| reversal_top (ns) | 104.1 | 111.4 | 96.7 | `signoff sim signoff/pdm.toml integrator --corner ss_cold,ff_hot,tt -j 1` |
+| ramp_bow_up (%) | -1.20 | 0.04 | -0.88 | same |
+| ramp_bow_down (%) | 0.70 | -0.71 | 1.04 | same |
 
-Note that the ramp bows now rely on the pbias coupling from the window comparator's xthmax. If the high comparison of the window comparator is changed so that xthmax stays out of triode, the capacitor on vb must be sized again, and the odd part of the integrator's bow (3.0 to 3.8% with an ideal compander) will show in full. The lasting fix for that part belongs in the integrator. The integrator bench was not run at the crossings.
+With xcvb to vss the same bench gave 107.4, 111.3 and 104.5 ns, -1.23, 0.02 and -0.92% up and 0.72, -0.70 and 1.06% down. The remaining figures in this note (crossings, compander, follower_loop, zero, steps and tone benches) were run with xcvb to vss and were not run again after the move to vdd. The compander and follower_loop benches do not depend on it, because the capacitor has no DC effect and vb lies outside every loop.
+
+The integrator bench at the crossings (`signoff sim benches/crossings.toml integrator --corner ... -j 1`, extracted core, xcvb to vss) meets all three rows. The largest figures are bow_up -1.73% at sf_hot_high, bow_down 1.13% at ss_cold_high and a top reversal of 128.4 ns at ff_hot_passive_slow.
+
+| Crossing | bow_up % | bow_down % | Top reversal ns |
+|---|---|---|---|
+| sf_cold_low | -0.31 | -0.24 | 102.1 |
+| fs_cold_low | -0.56 | 0.01 | 111.5 |
+| sf_hot_high | -1.73 | 0.81 | 105.7 |
+| fs_hot_high | -1.55 | 0.96 | 113.3 |
+| ff_hot_low | -1.56 | -0.64 | 116.8 |
+| ss_cold_high | -0.03 | 1.13 | 106.6 |
+| ss_cold_passive_fast | -0.49 | -0.19 | 94.9 |
+| ff_hot_passive_slow | -0.90 | 0.44 | 128.4 |
+
+The steps bench (xcvb to vss, extracted core) gives 11.59, 11.48 and 11.23% at -1.6 uA, 89.42, 91.97 and 87.12% at +1.6 uA and no missing pulse at tt, ss_cold and ff_hot (`signoff sim signoff/pdm.toml startup steps --corner tt,ss_cold,ff_hot -j 1`). The tone bench gives a THD of 0.84% at tt (`signoff sim signoff/pdm.toml tone --corner tt`, extracted core), against 1.12% in the last whole run.
+
+Note that the ramp bows now rely on the pbias coupling from the window comparator's xthmax. If the high comparison of the window comparator is changed so that xthmax stays out of triode, the capacitor on vb must be sized again, and the odd part of the integrator's bow (3.0 to 3.8% with an ideal compander) will show in full. The lasting fix for that part belongs in the integrator.
 
 ### Compander bench at sf_hot_high
 
