@@ -34,4 +34,4 @@ At Itri = 2.4 uA on the compander bench at tt, the compander itself draws 16.4 u
 - With the compressor at 450/1, its loop had 37 degrees at tt (follower_loop bench, schematic). xcc1 went from 60 by 60 um to 100 by 100 um, which gives at least 55 degrees at every corner with a one-unit level shift.
 - The follower_loop bench's operating point at ss_cold, case integrator bottom_down, settled with vtri at 0.16 V and the integrator's loop latched, so the case gave a loop gain below 1. The copies start at full current from a zero guess. Nodesets on pg, expd, d1 and vconst in the bench move the solution to the intended one.
 - The copies' reversal is slower than in the first cut. The integrator bench at tt gives reversal_top_ns 180 and reversal_bottom_ns 173, against 116 and 43 before (schematic). The copy-gate loop crosses over at about 1.4 MHz with Itri at 0.4 uA. Two earlier settings gave 216 and 220 ns (pg loaded by the copies through a 0.5/16 resistor, two units in the follower) and 163 and 154 ns (0.5/6, which left 47 degrees at ff_hot).
-- With the extracted core the top reversal reached 212.7 ns at ss_cold, 188.7 ns at tt and 172.7 ns at ff_hot (integrator bench). About 130 ns of it at ss_cold was not the copies. vref moved with a pbias step at the turn and kept the expander current rising after it. The cause and the fix (a capacitor on vb) are in the note "Bow of the triangle", section "Bow of the ramps in the closed loop". The reversal is now 107.4, 111.3 and 104.5 ns at tt, ss_cold and ff_hot (`signoff sim signoff/pdm.toml integrator --corner tt,ss_cold,ff_hot -j 2`, extracted core). Shorter settings of xrcp (0.5/7, and 0.5/5 with xcex at 8 by 8 um) gained only 20 ns on their own and were not kept.
+- With the extracted core the top reversal reached 212.7 ns at ss_cold, 188.7 ns at tt and 172.7 ns at ff_hot (integrator bench). About 130 ns of it at ss_cold was not the copies. vref moved with a pbias step at the turn and kept the expander current rising after it. The cause and the fix (a capacitor on vb) are in the note "Bow of the triangle", section "Bow of the ramps in the closed loop". The reversal is now 104.1, 111.4 and 96.7 ns at tt, ss_cold and ff_hot (`signoff sim signoff/pdm.toml integrator --corner ss_cold,ff_hot,tt -j 1`, extracted core). Shorter settings of xrcp (0.5/7, and 0.5/5 with xcex at 8 by 8 um) gained only 20 ns on their own and were not kept.
