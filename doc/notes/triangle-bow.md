@@ -97,7 +97,7 @@ The compander now has xm1ls at 1/8 on two units of xm1lsb, xmbf at 80/1, and xcv
 | ramp_bow_up (%) | -1.20 | 0.04 | -0.88 | same |
 | ramp_bow_down (%) | 0.70 | -0.71 | 1.04 | same |
 
-With xcvb to vss the same bench gave 107.4, 111.3 and 104.5 ns, -1.23, 0.02 and -0.92% up and 0.72, -0.70 and 1.06% down. The remaining figures in this note (crossings, compander, follower_loop, zero, steps and tone benches) were run with xcvb to vss and were not run again after the move to vdd. The compander and follower_loop benches do not depend on it, because the capacitor has no DC effect and vb lies outside every loop.
+With xcvb to vss the same bench gave 107.4, 111.3 and 104.5 ns, -1.23, 0.02 and -0.92% up and 0.72, -0.70 and 1.06% down. The remaining figures in this note (crossings, compander, follower_loop, zero, steps and tone benches) were run with xcvb to vss. After the move to vdd only the zero bench was run again, at tt and ss_cold, and it gives 95.2 and 79.3 kHz, 50.34 and 51.86% and 33.37 and 31.69 uA (`signoff sim signoff/pdm.toml zero --corner tt,ss_cold -j 2 --samples 0`, extracted core). It was not run at ff_hot. The compander and follower_loop benches do not depend on it, because the capacitor has no DC effect and vb lies outside every loop.
 
 The integrator bench at the crossings (`signoff sim benches/crossings.toml integrator --corner ... -j 1`, extracted core, xcvb to vss) meets all three rows. The largest figures are bow_up -1.73% at sf_hot_high, bow_down 1.13% at ss_cold_high and a top reversal of 128.4 ns at ff_hot_passive_slow.
 
