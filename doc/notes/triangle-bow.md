@@ -85,7 +85,7 @@ The rhigh filter on xmvb's gate met every target, but it adds a node that the fo
 
 ### Power-up with the capacitor on vb
 
-With xcvb from vb to vss, the startup bench failed power_up_hold at ff_hot (early_pdm_v 0.84 V against 0.052 V before, first slope edge at 6.37 us against 5.48 us) and stopped at ss_cold with a time step too small at 147 us, where it gave 40.5 us before (`signoff sim signoff/pdm.toml startup --corner ...`, extracted core). The capacitor held vb low while the supply ramped, so vref and the law came up late. Without xcvb the ff_hot case gave 0.052 V. With xcvb from vb to vdd it gives 0.052 V and 25.4 us at ff_hot and 0.053 V and 40.6 us at ss_cold, and vdd is a small-signal ground, so the lag on vb is unchanged. The startup bench was not run again at tt with the capacitor to vdd (0.038 V and 32.2 us with it to vss).
+With xcvb from vb to vss, the startup bench failed power_up_hold at ff_hot (early_pdm_v 0.84 V against 0.052 V before, first slope edge at 6.37 us against 5.48 us) and stopped at ss_cold with a time step too small at 147 us, where it gave 40.5 us before (`signoff sim signoff/pdm.toml startup --corner ...`, extracted core). The capacitor held vb low while the supply ramped, so vref and the law came up late. Without xcvb the ff_hot case gave 0.052 V. With xcvb from vb to vdd it gives 0.052 V and 25.4 us at ff_hot and 0.053 V and 40.6 us at ss_cold, and vdd is a small-signal ground, so the lag on vb is unchanged. At tt it gives 0.038 V and 32.2 us (`signoff sim signoff/pdm.toml startup --corner tt`, extracted core).
 
 ### Result
 
@@ -97,7 +97,7 @@ The compander now has xm1ls at 1/8 on two units of xm1lsb, xmbf at 80/1, and xcv
 | ramp_bow_up (%) | -1.20 | 0.04 | -0.88 | same |
 | ramp_bow_down (%) | 0.70 | -0.71 | 1.04 | same |
 
-With xcvb to vss the same bench gave 107.4, 111.3 and 104.5 ns, -1.23, 0.02 and -0.92% up and 0.72, -0.70 and 1.06% down. The remaining figures in this note (crossings, compander, follower_loop, zero, steps and tone benches) were run with xcvb to vss. After the move to vdd only the zero bench was run again, at tt and ss_cold, and it gives 95.2 and 79.3 kHz, 50.34 and 51.86% and 33.37 and 31.69 uA (`signoff sim signoff/pdm.toml zero --corner tt,ss_cold -j 2 --samples 0`, extracted core). It was not run at ff_hot. The compander and follower_loop benches do not depend on it, because the capacitor has no DC effect and vb lies outside every loop.
+With xcvb to vss the same bench gave 107.4, 111.3 and 104.5 ns, -1.23, 0.02 and -0.92% up and 0.72, -0.70 and 1.06% down. The remaining figures in this note (crossings, compander, follower_loop, zero, steps and tone benches) were run with xcvb to vss. After the move to vdd only the zero bench was run again. At tt, ss_cold and ff_hot it gives 95.2, 79.3 and 112.3 kHz, 50.34, 51.86 and 48.69% and 33.37, 31.69 and 35.04 uA (`signoff sim signoff/pdm.toml zero --corner tt,ss_cold -j 2 --samples 0` and the same at ff_hot, extracted core). The compander and follower_loop benches do not depend on it, because the capacitor has no DC effect and vb lies outside every loop.
 
 The integrator bench at the crossings (`signoff sim benches/crossings.toml integrator --corner ... -j 1`, extracted core, xcvb to vss) meets all three rows. The largest figures are bow_up -1.73% at sf_hot_high, bow_down 1.13% at ss_cold_high and a top reversal of 128.4 ns at ff_hot_passive_slow.
 
