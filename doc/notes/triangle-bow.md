@@ -145,3 +145,15 @@ xmbf is now 80/1, which keeps the copy-gate loop's margin (next section).
 The commands were `signoff sim signoff/pdm.toml compander --corner tt,ss_cold,ff_hot -j 2`, `signoff sim signoff/pdm.toml follower_loop --corner tt,ss_cold,ff_hot -j 2` and `signoff sim signoff/pdm.toml zero --corner tt,ss_cold,ff_hot -j 2 --samples 0`, the zero bench with the extracted core. The figures before come from the same commands on the previous commit, except where the row says otherwise. The supply_current_target row holds at tt (33.37 against 34 uA), and the extra 0.47 uA is the second unit of xm1lsb.
 
 At the crossings the compander bench gives a bow of -0.38% at sf_hot_high, 0.72% at fs_hot_high, 0.90% at sf_cold_low, 1.03% at fs_cold_low, 1.38% at ff_hot_low and 0.93% at ss_cold_high, with both headroom rows met (`signoff sim benches/crossings.toml compander --corner sf_hot_high,fs_hot_high,sf_cold_low,fs_cold_low,ff_hot_low,ss_cold_high -j 2`, schematic). The passive crossings were not run on the compander bench.
+
+### With the window and integrator changes of the same revision
+
+The window comparator's itri_high receivers went from 6/6 to 8/8 and the integrator's pair drains were cascoded in the same revision. With both, the capacitor of 31 by 31 um put bow_down at 1.88, 1.05 and 2.03% (tt, ss_cold, ff_hot), so the row failed at ff_hot. It was sized again.
+
+| xcvb, integrator bench, extracted core | bow_up % (tt, ss_cold, ff_hot) | bow_down % | Top reversal ns |
+|---|---|---|---|
+| 31 by 31 um | -1.07, 0.53, -1.47 | 1.88, 1.05, 2.03 | 103.0, 112.9, 102.7 |
+| 28 by 28 um | -0.88, 0.78, -1.62 | 1.43, 0.56, 1.57 | 103.9, 121.3, 101.6 |
+| 26 by 26 um (kept) | -0.71, 0.95, -1.64 | 1.10, 0.23, 1.21 | 113.5, 118.9, 99.7 |
+
+The figures come from `signoff sim signoff/pdm.toml integrator --corner tt,ss_cold,ff_hot --samples 0 -j 3` on the merged design, in scratch copies for 26 and 28 um.
