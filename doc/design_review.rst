@@ -7,10 +7,12 @@ and 13 from the second review of the plan. Their figures are the reviews' own
 calculations, not simulations, and the severities are the ones the reviews
 gave. Rows 14 to 20 are failures that were found in simulation. Their figures
 come from the schematic, and each names the bench and corner that produced it.
-Rows 21 to 27 are the findings of the review of the first cut. "The second
+Rows 21 to 27 are the findings of the review of the first cut. "The third
 whole run" is a signoff run of signoff/pdm.toml with the extracted integrator
 core and the other blocks on the schematic, on the revision that this table
-describes.
+describes. "The second whole run" is the same kind of run on the revision
+before the changes of this revision to the window comparator, the amplifier,
+the output comparator, the integrator and the compander.
 "The first whole run" is a signoff run of signoff/pdm.toml on the schematic
 before the fixes of rows 17 to 19.
 
@@ -76,8 +78,8 @@ run and printed at every corner, but it gates nothing until it is met.
        duty_zero and tone_thd rows. The first cut bowed by 5.3 to 7.4%,
        because the expander's drain fell by 110 mV across the window on its
        PMOS diode. The drains are now regulated and the copies are driven
-       from a follower (row 23), and the second whole run gives -0.02 to
-       1.21% (row bow met). The model bench, which is to print the model's
+       from a follower (row 23), and the third whole run gives 0.43 to
+       1.24% (row bow met). The model bench, which is to print the model's
        and the transistors' zero-input duty, is not built yet.
    * - 4
      - plan review
@@ -164,12 +166,12 @@ run and printed at every corner, but it gates nothing until it is met.
        onto vtri at reversals.
      - duty_zero, step_negative, step_positive and missing_pulses rows on the
        extracted core (layout key of pdm_integrator in signoff/pdm.toml),
-       whose estimated wire loads are gone. In the second whole run
-       duty_zero is 48.67 to 51.94%, step_negative at most 11.44%,
-       step_positive at least 87.69% and no pulse is missing. The extracted
+       whose estimated wire loads are gone. In the third whole run
+       duty_zero is 48.55 to 51.13%, step_negative at most 11.25%,
+       step_positive at least 87.01% and no pulse is missing. The extracted
        netlist of that run gives 0.06 fF from slope and 0.04 fF from slope_b
-       onto vtri, against the 3 fF of the finding, and 159 fF from vtri to
-       vss, most of it the shield.
+       onto vtri, against the 3 fF of the finding, and 160 fF from vtri to
+       vss.
    * - 10
      - plan review
      - Noise. The shot noise that the capacitor integrates between a reversal
@@ -302,10 +304,10 @@ run and printed at every corner, but it gates nothing until it is met.
      - serious
      - A tenth of a unit on ibias (xbiascentre) centred it on the triangle
        in the first cut. Once the bow was mended (row 23) it put the duty
-       high, and it was removed. The second whole run gives 50.39% at tt,
-       51.94% at ss_cold and 48.67% at ff_hot, so the spread between the
-       extremes grew to 3.3 pp and ss_cold has 0.06 pp of room. Its cause
-       has not been split.
+       high, and it was removed. The third whole run gives 49.92% at tt,
+       51.13% at ss_cold and 48.55% at ff_hot, a spread of 2.6 pp between
+       the extremes with 0.55 pp of room at ff_hot. Its cause has not been
+       split.
      - duty_zero, step_negative, step_positive rows at every corner, the
        planted fault ibias_six_units.
    * - 20
@@ -322,14 +324,14 @@ run and printed at every corner, but it gates nothing until it is met.
        and 1.52 pp with the first drawn core, against 1 pp. The plan's budget
        is 0.75 pp.
      - binding row unmet
-     - The Itri copies are 4/8 PMOS units in strong inversion (row 23), the
-       window's itri_high receivers are 6/6 and its itri_low receivers 4/8,
-       the amplifier's feedback device and copy are two 4/10 in series, and
-       the output comparator's mirrors are long segments with a 1/1 pair.
-       The second whole run gives 0.935 pp. The split by block is kept in
-       the document Mismatch and supply current. The project's row
-       duty_mismatch_margin (0.85 pp) is not met and stands in
-       signoff/pending.
+     - The Itri copies are 4/8 PMOS units in strong inversion (row 23). The
+       window's xthmin and xbias are parallel pairs of series 2/4 units, its
+       itri_high receivers 8/8 and its itri_low receivers 4/8. The
+       amplifier's feedback device and copy are two 5.6/14 in series, and
+       the output comparator's mirrors are long segments with a 2/2 pair.
+       The second whole run gave 0.935 pp and the third gives 0.733 pp, so
+       the project's row duty_mismatch_margin (0.85 pp) is met. The split
+       by block is kept in the document Mismatch and supply current.
      - duty_mismatch and duty_mismatch_margin rows (30 samples at tt).
    * - 22
      - review of the first cut
@@ -337,12 +339,12 @@ run and printed at every corner, but it gates nothing until it is met.
        111.6 kHz (sigma 7.4% of the mean) and 35.7 to 40.4 uA.
      - serious
      - The integrator's itun mirrors are stacks of 2/10 devices in strong
-       inversion, and the compander's iconst receivers are 10/10. The second
-       whole run gives a carrier sigma of 4.3% of the mean and 30.9 to
-       35.1 uA. The integrator's pair, its d5 mirror family and its i4 copy
-       mirror still give 4.3% with mismatch in that block alone, and their
-       sizes are held by the ramp bow and the loop margin, so
-       carrier_mismatch stands in signoff/pending.
+       inversion, and the compander's iconst receivers are 10/10. That gave
+       4.3% of the mean in the second whole run. The integrator's i4 copy
+       mirror was then removed: both pair drains are cascoded from one gate,
+       and xm4's own current is compared with the itun copy (design note on
+       the carrier spread). The third whole run gives a carrier sigma of
+       2.73% of the mean and 30.3 to 34.7 uA.
      - carrier_mismatch and supply_current_mismatch rows (30 samples at tt).
    * - 23
      - review of the first cut
@@ -356,13 +358,19 @@ run and printed at every corner, but it gates nothing until it is met.
        shows in it two to three times as strongly as in the falling ramp,
        which takes one current. The expander now runs at half current with
        regulated drains on both matched devices, and the copies are
-       strong-inversion units on a follower-driven gate. The compander's bow
-       is met at every corner, and tone THD at tt is 1.12% in the second
-       whole run. The closed-loop ramps still bow by up to 5.13% (rising,
-       ff_hot) and -3.73% (falling, ss_cold), because charge from the
-       window's ithmax source and receivers couples onto pbias and itri_high
-       (design note on the ithmax coupling). ramp_bow_up, ramp_bow_down and
-       tone_thd_target stand in signoff/pending.
+       strong-inversion units on a follower-driven gate. The closed-loop
+       ramps then still bowed by up to 5.13% (rising, ff_hot) and -3.73%
+       (falling, ss_cold) in the second whole run. An ideal compander in the
+       loop leaves an odd part of 3.0 to 3.8% that comes from the
+       integrator. The compander's level shift on vconst now has twice the
+       gm, which stopped the compressor loop ringing at each reversal, and a
+       capacitor on vb lags the step that the window's xthmax puts on pbias
+       into the start of each ramp (design note on the bow of the
+       triangle). The third whole run gives bow_up of -1.64 to 0.95%,
+       bow_down of 0.23 to 1.21%, compander bow of 0.43 to 1.24% and tone
+       THD of 0.80% at tt. The ramps now rely on that pbias step, and the
+       capacitor must be sized again if the window's high comparison
+       changes.
      - bow, ramp_bow_up, ramp_bow_down, tone_thd and tone_thd_target rows.
    * - 24
      - review of the first cut
@@ -370,8 +378,8 @@ run and printed at every corner, but it gates nothing until it is met.
        40 uA and a 30 uA target.
      - serious
      - The compander dropped one Itri branch and its own compressor diode
-       and copy, and the output comparator's copies are half size. The second
-       whole run gives 31.2, 32.9 and 34.5 uA. The split by block is kept in
+       and copy, and the output comparator's copies are half size. The third
+       whole run gives 31.2, 32.7 and 34.3 uA. The split by block is kept in
        the document Mismatch and supply current.
      - supply_current, supply_current_corners, supply_current_target and
        supply_current_mismatch rows.
@@ -380,8 +388,9 @@ run and printed at every corner, but it gates nothing until it is met.
      - Carrier centring. 76.5 kHz at ss_cold was 2% inside the limit before
        the drawn core added its wiring.
      - minor
-     - The pair current is 0.89 itun (xmt4 against xmt3). The second whole
-       run gives 80.0, 96.3 and 114.0 kHz on the extracted core.
+     - The pair current is set by xmt4 against xmt3 (3.28/10 against
+       4/10). The third whole run gives 79.4, 96.5 and 110.8 kHz on the
+       extracted core.
      - carrier and carrier_margin rows.
    * - 26
      - review of the first cut
@@ -391,7 +400,7 @@ run and printed at every corner, but it gates nothing until it is met.
      - The output comparator holds pdm low from power-up until itri_out
        first wins (design note on the power-on hold). The startup bench
        prints the highest pdm level before the first rising slope edge,
-       0.038 to 0.053 V in the second whole run.
+       0.038 to 0.053 V in the third whole run.
      - power_up_hold row at every corner.
    * - 27
      - review of the first cut

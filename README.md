@@ -2,9 +2,9 @@
 
 linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the whole triangle of 0.5 to 4.5 uA needs only about 80 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
 
-The whole modulator is built at transistor level, and the integrator core is drawn and extracted. The real-number model and the datasheet are not built yet. signoff/pending lists them with every row that is not met yet.
+The whole modulator is built at transistor level, and the integrator core is drawn and extracted. The real-number model and the datasheet are not built yet, and signoff/pending lists them. Every row that the transistors alone can show is met.
 
-The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 32050 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 800 fF in all, 170 fF of it on vtri (159 fF of that to vss) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
+The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 29994 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 797 fF in all, 170 fF of it on vtri (160 fF of that to vss) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
 ## Blocks
 
@@ -36,17 +36,17 @@ The figures come from one `signoff run signoff/pdm.toml` on this revision, with 
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| carrier | 75 to 125 kHz | 80.0 | 96.3 | 113.9 | zero | met |
-| duty_zero | 48 to 52% | 51.94 | 50.39 | 48.67 | zero | met |
-| duty_mismatch | sigma at most 1 pp | | 0.935 | | zero, 30 samples | met |
-| step_negative | at most 15% | 11.26 | 11.44 | 11.21 | steps | met |
-| step_positive | at least 85% | 92.66 | 90.08 | 87.69 | steps | met |
+| carrier | 75 to 125 kHz | 79.4 | 96.5 | 110.8 | zero | met |
+| duty_zero | 48 to 52% | 51.13 | 49.92 | 48.55 | zero | met |
+| duty_mismatch | sigma at most 1 pp | | 0.733 | | zero, 30 samples | met |
+| step_negative | at most 15% | 11.04 | 11.25 | 10.83 | steps | met |
+| step_positive | at least 85% | 91.65 | 88.98 | 87.01 | steps | met |
 | missing_pulses | 0 | 0 | 0 | 0 | steps | met |
-| supply_current | at most 40 uA | | 32.9 | | zero | met |
-| tone_thd | at most 3% | | 1.12 | | tone | met |
-| startup | at most 100 us | 40.5 | 31.9 | 25.1 | startup | met |
-| amplifier_margin | at least 45 degrees | 68.2 | 69.9 | 68.1 | amplifier_loop | met |
-| follower_margin | at least 45 degrees | 54.0 | 54.3 | 55.1 | follower_loop | met |
+| supply_current | at most 40 uA | | 32.7 | | zero | met |
+| tone_thd | at most 3% | | 0.80 | | tone | met |
+| startup | at most 100 us | 41.1 | 32.3 | 26.0 | startup | met |
+| amplifier_margin | at least 45 degrees | 63.9 | 65.3 | 62.7 | amplifier_loop | met |
+| follower_margin | at least 45 degrees | 60.7 | 57.3 | 57.0 | follower_loop | met |
 | thd, model_gain | at most 3%, at most 10% | | | | model, not built | pending |
 | dynamic_range, thd_low (stretch) | at least 70 dB, at most 1% | | | | model, not built | not measured |
 
@@ -54,25 +54,25 @@ The project's own rows hold the block benches and the whole modulator to the bud
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| compressor_headroom | at least 0 mV | 56.8 | 68.0 | 80.7 | compander | met |
-| expander_headroom | at least 0 mV | 54.8 | 75.3 | 97.5 | compander | met |
-| bow | -2 to 2% | 1.21 | 0.72 | -0.02 | compander | met |
-| reversal_top | at most 200 ns | 212.7 | 188.7 | 172.7 | integrator | pending |
-| ramp_bow_up | -2 to 2% | 0.83 | 1.23 | 5.13 | integrator | pending |
-| ramp_bow_down | -2 to 2% | -3.73 | -2.77 | -3.22 | integrator | pending |
-| window_delay_high | at most 200 ns | 75.8 | 65.4 | 61.5 | window | met |
-| window_delay_low | at most 200 ns | 93.6 | 99.9 | 107.0 | window | met |
+| compressor_headroom | at least 0 mV | 56.6 | 68.1 | 81.2 | compander | met |
+| expander_headroom | at least 0 mV | 54.6 | 75.3 | 97.9 | compander | met |
+| bow | -2 to 2% | 1.24 | 0.84 | 0.43 | compander | met |
+| reversal_top | at most 200 ns | 118.9 | 113.5 | 99.7 | integrator | met |
+| ramp_bow_up | -2 to 2% | 0.95 | -0.71 | -1.64 | integrator | met |
+| ramp_bow_down | -2 to 2% | 0.23 | 1.10 | 1.21 | integrator | met |
+| window_delay_high | at most 200 ns | 104.6 | 99.4 | 101.0 | window | met |
+| window_delay_low | at most 200 ns | 99.9 | 105.0 | 111.1 | window | met |
 | latch_power_up | 1 | 1 | 1 | 1 | window | met |
 | power_up_hold | at most 0.1 V | 0.053 | 0.038 | 0.052 | startup | met |
-| output_skew | at most 25 ns | 19.4 | 11.4 | 21.9 | output_comparator | met |
-| amplifier_offset | -6 to 6 nA | -0.52 | 0.73 | 3.28 | amplifier | met |
-| carrier_margin | 77.3 to 121.2 kHz | 80.0 | 96.3 | 113.9 | zero | met |
-| supply_current_corners | at most 40 uA | 31.2 | 32.9 | 34.5 | zero | met |
-| supply_current_target | at most 34 uA | | 32.9 | | zero | met |
-| supply_current_mismatch | every sample at most 40 uA | | 30.9 to 35.1 | | zero, 30 samples | met |
-| duty_mismatch_margin | sigma at most 0.85 pp | | 0.935 | | zero, 30 samples | pending |
-| carrier_mismatch | sigma/mean at most 0.03 | | 0.043 | | zero, 30 samples | pending |
-| tone_thd_target | at most 1% | | 1.12 | | tone | pending |
+| output_skew | at most 25 ns | 10.4 | 6.2 | 16.8 | output_comparator | met |
+| amplifier_offset | -6 to 6 nA | -0.48 | 0.67 | 3.09 | amplifier | met |
+| carrier_margin | 77.3 to 121.2 kHz | 79.4 | 96.5 | 110.8 | zero | met |
+| supply_current_corners | at most 40 uA | 31.2 | 32.7 | 34.3 | zero | met |
+| supply_current_target | at most 34 uA | | 32.7 | | zero | met |
+| supply_current_mismatch | every sample at most 40 uA | | 30.3 to 34.7 | | zero, 30 samples | met |
+| duty_mismatch_margin | sigma at most 0.85 pp | | 0.733 | | zero, 30 samples | met |
+| carrier_mismatch | sigma/mean at most 0.03 | | 0.027 | | zero, 30 samples | met |
+| tone_thd_target | at most 1% | | 0.80 | | tone | met |
 
 power_up_hold is the highest level of pdm from the start of the supply ramp to the first rising slope edge: the output comparator holds pdm low from power-up until itri_out first wins. The crossings of the ranges and the split of the supply current and of the duty under mismatch by block were run on the same revision, and the documents Crossings of the ranges and Mismatch and supply current in doc/ keep them.
 
