@@ -15,7 +15,7 @@ To split these by block, the project was copied with the mismatch switched
 off (mm_ok=0) on every transistor outside one block, and the zero bench was
 run on each copy with 10 mismatch samples at tt on the schematic::
 
-   signoff sim signoff/pdm.toml zero --corner tt --schematic --samples 10 -j 2
+   signoff sim signoff/pdm.toml zero --corner tt --schematic --samples 10 -j 1
 
 Ten samples leave each sigma uncertain by about a quarter of its value. The
 shares add in squares to 0.63 pp against the 0.733 pp of the whole run with 30
