@@ -6,7 +6,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: sim test unit layout rules signoff pending plots crossings clean
 
-sim:
+sim: $(GDS)
 	signoff sim signoff/pdm.toml zero --corner tt --samples 0
 
 test: unit rules signoff pending

@@ -42,3 +42,7 @@ rservo vtri 0 1meg
 * compander guesses, because from zero the copies start at full current and the operating
 * point at ss_cold can settle with the integrator pair latched low
 .nodeset v(xcompander.pg)=0.45 v(xcompander.expd)=0.65 v(xcompander.d1)=0.8 v(vconst)=0.3
+
+* integrator guesses near mid-window at tt, so that the operating point is found at every
+* corner without leaning on the cascode diode's width
+.nodeset v(xintegrator.vcas)=0.53 v(xintegrator.s)=0.155 v(xintegrator.cmp)=0.7 v(xintegrator.g4)=0.24

@@ -26,8 +26,8 @@ xmc5 d5 vcas p5 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21
 * they did on matched pmos diodes
 xmt6 vcas tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcb vcas vcas s vss sg13_lv_nmos w=0.35u l=10u as=0.119p ad=0.119p ps=1.38u pd=1.38u
-* vcas rides a diode above s, so the pair keeps 0.13 to 0.25 V of drain along the ramp and
-* over the corners. at 0.4 um the operating point of the follower_loop bench fails at ss_cold
+* vcas rides a narrow long diode above s, whose 0.37 V drop at tt leaves the pair 0.13 to
+* 0.25 V of drain along the ramp and over the corners
 
 * current comparison on cmp, xm4 against the itun copy
 xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.28u l=10u as=1.115p ad=1.115p ps=7.24u pd=7.24u
