@@ -132,7 +132,46 @@ def thd(path, tone_hz, start, tone_periods):
         "duty_fundamental_pct": 100 * amplitudes[0],
         "duty_h2_pct": 100 * amplitudes[1],
         "duty_h3_pct": 100 * amplitudes[2],
+        "duty_h5_pct": 100 * amplitudes[4],
     }
+
+
+def high_fraction(time, value, begin, end, level):
+    """Share of begin..end that value spends above level, with interpolated edges."""
+    edges = sorted([(t, True) for t in crossings(time, value, level, True)]
+                   + [(t, False) for t in crossings(time, value, level, False)])
+    earlier = [rising for moment, rising in edges if moment <= begin]
+    state = earlier[-1] if earlier else bool(value[0] > level)
+    high, last = 0.0, begin
+    for moment, rising in edges:
+        if moment <= begin:
+            continue
+        if moment >= end:
+            break
+        if state:
+            high += moment - last
+        state, last = rising, moment
+    if state:
+        high += end - last
+    return high / (end - begin)
+
+
+def segment_duty(time, value, start, stop, marks=None, least_periods=1):
+    """Duty and carrier over the whole periods that start and end inside start..stop.
+
+    A period runs from one rising edge of marks (the slope signal) to the next,
+    or of the pulse train itself where no marks are given. With marks, a period
+    that lost its pulse counts with its true duty of 0 or 100%.
+    """
+    level = logic_level(value)
+    reference = value if marks is None else marks
+    edges = crossings(time, reference, logic_level(reference), True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least_periods + 1:
+        raise MeasurementError(f"fewer than {least_periods} whole periods between {start:.6g} and {stop:.6g} s")
+    span = edges[-1] - edges[0]
+    return {"duty_pct": 100 * high_fraction(time, value, edges[0], edges[-1], level),
+            "carrier_khz": (len(edges) - 1) / span / 1e3}
 
 
 def missing_pulses(path, start):

@@ -149,3 +149,67 @@ def test_missing_pulses_flat_pdm_fails(tmp_path):
     write(path, t, np.zeros_like(pdm), slope)
     with pytest.raises(pwm.MeasurementError):
         pwm.missing_pulses(str(path), 0.0)
+
+
+def test_fifth_harmonic_is_reported(tmp_path):
+    path = tmp_path / "pdm.txt"
+    w = 2 * np.pi * TONE_HZ
+    write(path, *natural_pwm(1.3e-3, lambda t: 0.8 * np.sin(w * t) + 0.016 * np.sin(5 * w * t)))
+    figures = pwm.thd(str(path), TONE_HZ, 0.2e-3, 1)
+    assert figures["duty_h5_pct"] == pytest.approx(0.8, rel=0.1)
+    assert figures["duty_h3_pct"] < 0.1
+
+
+def pulse_train(duty, period, stop, delay=0.0):
+    t = np.arange(0.0, stop, STEP)
+    phase = ((t - delay) / period) % 1.0
+    return t, np.where(phase < duty, VDD, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.11, 0.5, 0.89])
+def test_segment_duty_known_answer(tmp_path, duty):
+    t, value = pulse_train(duty, 10e-6, 100e-6, delay=1.234e-6)
+    figures = pwm.segment_duty(t, value, 5e-6, 95e-6)
+    assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert figures["carrier_khz"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_segment_duty_reads_each_segment_alone():
+    t, low = pulse_train(0.2, 10e-6, 100e-6, delay=0.333e-6)
+    _, high = pulse_train(0.7, 12.5e-6, 100e-6, delay=0.333e-6)
+    value = np.where(t < 50e-6, low, high)
+    first = pwm.segment_duty(t, value, 0.0, 49e-6)
+    second = pwm.segment_duty(t, value, 51e-6, 100e-6)
+    assert first["duty_pct"] == pytest.approx(20.0, abs=0.05)
+    assert second["duty_pct"] == pytest.approx(70.0, abs=0.05)
+    assert second["carrier_khz"] == pytest.approx(80.0, rel=1e-3)
+
+
+def test_segment_duty_too_short_fails():
+    t, value = pulse_train(0.5, 10e-6, 100e-6, delay=0.333e-6)
+    assert pwm.segment_duty(t, value, 5e-6, 25e-6)["duty_pct"] == pytest.approx(50.0, abs=0.05)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.segment_duty(t, value, 12e-6, 25e-6)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.segment_duty(t, value, 5e-6, 25e-6, least_periods=2)
+
+
+def test_segment_duty_flat_fails():
+    t = np.arange(0.0, 100e-6, STEP)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.segment_duty(t, np.zeros_like(t), 0.0, 100e-6)
+
+
+def test_segment_duty_counts_a_lost_pulse_against_the_slope():
+    t, pdm, slope = slope_and_pdm(12, drop=(5,), stuck=(8,))
+    plain = pwm.segment_duty(t, pdm, 0.0, 12 / CARRIER_HZ, marks=slope)
+    assert plain["carrier_khz"] == pytest.approx(100.0, rel=1e-3)
+    # ten whole periods between the rising slope edges: eight pulses of 20%, one lost, one stuck high
+    assert plain["duty_pct"] == pytest.approx((8 * 20 + 0 + 100) / 10, abs=0.05)
+
+
+def test_high_fraction_known_answer():
+    t, value = pulse_train(0.3, 10e-6, 100e-6, delay=0.333e-6)
+    assert pwm.high_fraction(t, value, 10.333e-6, 50.333e-6, 0.6) == pytest.approx(0.3, abs=1e-3)
+    assert pwm.high_fraction(t, value, 10.333e-6, 13.333e-6, 0.6) == pytest.approx(1.0, abs=1e-3)
+    assert pwm.high_fraction(t, value, 13.433e-6, 20.233e-6, 0.6) == pytest.approx(0.0, abs=1e-3)

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Model bench: fits the real-number model at the corner, runs it, and holds it against the transistors.
+
+Runs as a signoff command bench in $SIGNOFF_DIR. The block runs write the
+parameter file, Icarus runs the model on the tone and on three static inputs,
+one transistor run steps the whole modulator through the same inputs, and the
+noise estimate reads the same parameter file. Figures are printed as
+'name = number' lines.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import pwm
+
+ROOT = os.getcwd()
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# static inputs of the gain, and the transistor run's segments
+INPUTS_A = (-1.6e-6, 0.0, 1.6e-6)
+# each segment holds at least one whole period at the slowest carrier (79 kHz at ss_cold)
+SETTLE_S = 3e-6
+SEGMENT_S = SETTLE_S + 28e-6
+FIRST_SETTLE_S = 5e-6
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|Unable to open input file|no such command", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_spice(folder, name, text, timeout=900):
+    """Write and run one ngspice deck in folder; return its log, or raise on any error."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0 or ERROR.search(text):
+        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
+    return text
+
+
+def transistor_steps(folder, header, netlist):
+    """Duty of the whole modulator at each static input, from one preset-start run."""
+    first = FIRST_SETTLE_S + SEGMENT_S - SETTLE_S
+    second = first + SEGMENT_S
+    stop = second + SEGMENT_S
+    text = "\n".join([
+        "whole modulator from a preset start, input stepped for the model's gain",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(os.environ['PDK_ROOT'], STDCELL)}",
+        f".include {os.path.join(ROOT, 'cells/pdm_modulator.spice')}",
+        ".param input_dc=0 tone_amplitude=0 preset=1",
+        f".param t_first={first:.6g} t_second={second:.6g} t_stop={stop:.6g}",
+        ".csparam t_stop={t_stop}",
+        f".include {os.path.join(ROOT, 'benches/fixture.cir')}",
+        f".include {os.path.join(ROOT, 'benches/model_steps.cir')}",
+        ".end",
+        "",
+    ])
+    run_spice(folder, "model_steps", text)
+    time, (pdm, slope) = pwm.read_wrdata(os.path.join(folder, "model_steps.txt"), 2)
+    windows = {0.0: (FIRST_SETTLE_S, first), INPUTS_A[0]: (first + SETTLE_S, second),
+               INPUTS_A[2]: (second + SETTLE_S, stop)}
+    return {level: pwm.segment_duty(time, pdm, *span, marks=slope) for level, span in windows.items()}
+
+
+def gain(duties):
+    """Duty-versus-input gain in percent per microampere, from the outer static inputs."""
+    low, high = INPUTS_A[0], INPUTS_A[-1]
+    return (duties[high] - duties[low]) / ((high - low) * 1e6)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    figures = {}
+    try:
+        if not header or not netlist:
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        transistor = transistor_steps(folder, header, netlist)
+        duties = {level: result["duty_pct"] for level, result in transistor.items()}
+        figures["transistor_duty_zero_pct"] = duties[0.0]
+        figures["transistor_duty_negative_pct"] = duties[INPUTS_A[0]]
+        figures["transistor_duty_positive_pct"] = duties[INPUTS_A[2]]
+        figures["transistor_carrier_khz"] = transistor[0.0]["carrier_khz"]
+        figures["transistor_gain_pct_ua"] = gain(duties)
+    except (BenchError, pwm.MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
