@@ -127,6 +127,21 @@ def node_name(netlist, cell, body, instance, net):
     return nodes[ports.index(net)]
 
 
+def run_ngspice(folder, deck, log_name, timeout=None):
+    """Run one deck in batch mode in folder and return its log, failing on any error that the log reports."""
+    log_path = os.path.join(folder, log_name)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    if result.returncode != 0:
+        raise LoopError(f"ngspice failed on {deck}, see {log_name}")
+    with open(log_path) as log:
+        text = log.read()
+    if re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: ", text, re.M):
+        raise LoopError(f"ngspice reported an error on {deck}, see {log_name}")
+    return text
+
+
 def run_case(folder, name, header, netlist_path, body, instance, node, params, sweep):
     """Write the deck of one loop and operating point, run ngspice, return T."""
     probe = f"v.{instance}.vloop_probe"
@@ -157,15 +172,7 @@ wrdata {name}_i.txt i({probe})
         path = os.path.join(folder, name + suffix)
         if os.path.exists(path):
             os.remove(path)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=600)
-    if result.returncode != 0:
-        raise LoopError(f"ngspice failed on {deck}, see {name}.log")
-    with open(os.path.join(folder, f"{name}.log")) as log:
-        text = log.read()
-    if re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: ", text, re.M):
-        raise LoopError(f"ngspice reported an error on {deck}, see {name}.log")
+    run_ngspice(folder, deck, f"{name}.log", timeout=600)
     frequency, voltage = read_complex(os.path.join(folder, f"{name}_v.txt"))
     frequency_i, current = read_complex(os.path.join(folder, f"{name}_i.txt"))
     if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
