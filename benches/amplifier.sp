@@ -86,6 +86,19 @@ echo "gain_pct = $&gain_pct"
 echo "error_na = $&error_na"
 echo "idd_ua = $&idd_ua"
 
+* transfer points for the model, in amperes
+echo "ib0_a = $&ib0"
+echo "is1_a = $&is1"
+echo "ic1_a = $&ic1"
+echo "is2_a = $&is2"
+echo "ic2_a = $&ic2"
+echo "is3_a = $&is3"
+echo "ic3_a = $&ic3"
+echo "is4_a = $&is4"
+echo "ic4_a = $&ic4"
+echo "is5_a = $&is5"
+echo "ic5_a = $&ic5"
+
 * input impedance at zero input
 op
 ac lin 1 1k 1k

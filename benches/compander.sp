@@ -10,7 +10,8 @@ cref nbias 0 0.5p
 xrefn nbias nbias 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrefm pbias nbias 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrefp pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xconst const_drain pbias vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+viconst const_drain iconst 0
 
 * vtri swept from a bench source, itri copies into receiving diodes
 vtri vtri 0 0.3
@@ -29,8 +30,9 @@ but ut 0 v=8.617333e-5*(temper+273.15)
 * n is taken from the local slope of ln(itri) against vtri - vconst at mid-window, and the
 * bow from its change across the window; vref moves both gates alike, so it cancels
 .control
-save v(vtri) i(vsense) v(vconst) v(xcompander.vref) v(xcompander.e1) v(xcompander.e2) v(ut) i(vdd)
+save v(vtri) i(vsense) i(viconst) v(vconst) v(xcompander.vref) v(xcompander.e1) v(xcompander.e2) v(ut) i(vdd)
 dc vtri 0 0.8 1m
+wrdata compander.txt v(vtri) v(vconst) i(vsense) i(viconst)
 let itri = i(vsense)
 let x = v(vtri) - v(vconst)
 let nut = deriv(x)/deriv(ln(itri))
