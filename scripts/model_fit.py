@@ -87,6 +87,8 @@ def read_wrdata(path, count):
     """Scale and vectors of an ngspice wrdata file of count real vectors, each written beside its own scale column."""
     if not os.path.isfile(path):
         raise FitError(f"no result file {path}")
+    if os.path.getsize(path) == 0:
+        raise FitError(f"{path} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:

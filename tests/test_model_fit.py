@@ -312,3 +312,21 @@ def test_fit_without_the_environment_fails():
     with pytest.raises(FitError, match="SIGNOFF_DIR"):
         model_fit.fit_corner("model.params", {"PDK_ROOT": "/kit"})
 
+
+
+@pytest.mark.parametrize("name", model_fit.BENCHES)
+def test_every_block_bench_builds_a_deck(name):
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", f"{name}.sp")) as handle:
+        bench = handle.read()
+    deck = model_fit.build_deck(bench, name, "/run/header.spice", "/run/cells.spice", "/kit/cells.spice")
+    lines = deck.splitlines()
+    assert lines[0] == bench.splitlines()[0]
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert (".include /kit/cells.spice" in lines) == ("sg13g2_stdcell.spice" in bench)
+
+
+def test_recorded_parameter_file_reads_back():
+    import model_params
+    scalars, tables = model_params.read(os.path.join(os.path.dirname(__file__), "cases", "model_tt.params"))
+    assert scalars["vdd_v"] == pytest.approx(1.2)
+    assert len(tables["ramp_up"][0]) > 100
