@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -323,6 +324,63 @@ def test_every_block_bench_builds_a_deck(name):
     assert lines[0] == bench.splitlines()[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert (".include /kit/cells.spice" in lines) == ("sg13g2_stdcell.spice" in bench)
+
+
+def test_delay_levels_are_those_of_the_output_comparator_bench():
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "output_comparator.sp")) as handle:
+        bench = handle.read()
+    levels = re.search(r"set levels = \((.*)\)", bench).group(1).split()
+    names = re.search(r"set names = \((.*)\)", bench).group(1).split()
+    assert [float(level.rstrip("u")) * 1e-6 for level in levels] == pytest.approx(
+        [level for level, _ in model_fit.DELAY_LEVELS])
+    assert [f"_{name}" if name != "zero" else "" for name in names] == [
+        suffix for _, suffix in model_fit.DELAY_LEVELS]
+
+
+def bench_figures():
+    figures = {"iconst_ua": 0.95, "ibias_ua": 2.37, "ithmax_ua": 4.27, "ithmin_ua": 0.47, "td_high_ns": 99,
+               "td_low_ns": 105, "slope_up_ua_us": 0.87, "slope_down_ua_us": 0.77, "ib0_a": 2.2e-6}
+    for k, iin in enumerate((-1.6e-6, -0.8e-6, 0.0, 0.8e-6, 1.6e-6), 1):
+        figures[f"is{k}_a"] = iin
+        figures[f"ic{k}_a"] = 2.2e-6 + iin
+    figures.update(delay_figures())
+    return figures
+
+
+def test_parameters_from_known_files_round_trip(tmp_path):
+    import model_params
+    vtri, vconst, itri, iconst = sweep()
+    write_columns(tmp_path / "compander.txt", vtri, vtri, vconst, itri, iconst)
+    time_s, current, slope = synthetic_trace()
+    write_columns(tmp_path / "triangle.txt", time_s, current, slope)
+
+    scalars, tables, edges = model_fit.parameters(bench_figures(), str(tmp_path), VDD, 0.0)
+    assert edges == pytest.approx((143.0012e-6, 147.5012e-6, 153.0012e-6), abs=1e-12)
+    assert scalars["period_s"] == pytest.approx(10e-6, abs=1e-12)
+    assert scalars["itun_a"] == pytest.approx(570e-9 * 273.15 / 300.15)
+    assert scalars["iconst_a"] == pytest.approx(0.95e-6)
+    assert scalars["release_a"] == pytest.approx(0.2375e-6)
+
+    # the compander bench's iconst is 1 uA, the window's 0.95 uA, so u = nUT ln(itri/0.95 uA)
+    tau, u = tables["ramp_up"]
+    assert np.allclose(u, NUT * np.log(up_end(tau) / 0.95e-6), rtol=0, atol=50e-6)
+    tau, u = tables["ramp_down"]
+    assert np.allclose(u, NUT * np.log((up_end(4.5e-6) - down_rate(10e-6, 0.45) * tau) / 0.95e-6),
+                       rtol=0, atol=50e-6)
+
+    path = tmp_path / "model.params"
+    model_params.write(str(path), scalars, tables)
+    read_scalars, read_tables = model_params.read(str(path))
+    assert read_scalars["ithmax_a"] == pytest.approx(4.27e-6)
+    assert np.allclose(read_tables["amplifier"][1], read_tables["amplifier"][0])
+    assert len(read_tables["compander"][0]) > 100
+
+
+def test_parameters_without_the_trace_fail(tmp_path):
+    vtri, vconst, itri, iconst = sweep()
+    write_columns(tmp_path / "compander.txt", vtri, vtri, vconst, itri, iconst)
+    with pytest.raises(FitError, match="no result file"):
+        model_fit.parameters(bench_figures(), str(tmp_path), VDD, 27.0)
 
 
 def test_recorded_parameter_file_reads_back():
