@@ -1,0 +1,445 @@
+#!/usr/bin/env python3
+"""Dynamic range of the modulator from .noise at frozen operating points.
+
+ngspice has no periodic noise analysis, so every figure printed here is an
+estimate. Each comparison (the output crossing and the two reversals) and the
+integrating capacitor is simulated at a frozen operating point with its
+neighbours in place. Two kinds of term are summed as input-referred power
+densities over 100 Hz to 8 kHz: the in-band density of the devices that move
+one comparison against the others (amplifier, copies, ratio group), and the
+wideband noise that each comparison samples once an edge. The capacitor's own
+term is its integrated noise charge over both legs of every pulse.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_params  # noqa: E402
+
+BAND = (100.0, 8e3)
+FULL_SCALE_RMS = 4e-6 / (2 * math.sqrt(2))
+SWEEP = "dec 10 10 1e9"
+BLOCKS = r"^\w\.x(window|compander|integrator|amplifier|comparator)\."
+ICONST_SOURCE = r"^\w\.xwindow\.xconst\."
+
+
+class NoiseError(Exception):
+    pass
+
+
+# spectra
+
+def read_raw(path):
+    """Frequency and named vectors of an ngspice binary raw file of one real noise plot."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"no spectrum file {path}")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise NoiseError(f"{path}: not a binary raw file")
+    try:
+        lines = head.decode().splitlines()
+        fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [line.split("\t")[2] for line in lines[start:start + count]]
+    except (KeyError, ValueError, IndexError, UnicodeDecodeError) as error:
+        raise NoiseError(f"{path}: garbled header ({error})")
+    if "complex" in fields.get("Flags", ""):
+        raise NoiseError(f"{path}: complex plot, not a noise spectrum")
+    if len(names) != count or names[:1] != ["frequency"] or points < 2:
+        raise NoiseError(f"{path}: garbled variable list")
+    if len(body) != 8 * count * points:
+        raise NoiseError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path}: value is not finite")
+    frequency = values[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise NoiseError(f"{path}: frequency does not increase")
+    vectors = {}
+    for index, name in enumerate(names[1:], 1):
+        vectors.setdefault(name, values[:, index])
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise NoiseError(f"{path}: no {name}")
+    return frequency, vectors
+
+
+def device_densities(vectors):
+    """Output noise density of each device, from the per-generator vectors of a noise plot.
+
+    A device's total is the vector of which its generators' names are extensions
+    (onoise_DEVICE and onoise_DEVICE_GENERATOR). The totals must add up, in power,
+    to the output spectrum.
+    """
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if not any(name != other and name.startswith(other + "_") for other in names):
+            totals[name[len("onoise_"):]] = vectors[name]
+    if not totals:
+        raise NoiseError("the noise plot has no device contributions")
+    power = sum(density ** 2 for density in totals.values())
+    spectrum = vectors["onoise_spectrum"] ** 2
+    if np.max(np.abs(power - spectrum)) > 1e-3 * np.max(spectrum):
+        raise NoiseError("device contributions do not add up to the output spectrum")
+    return totals
+
+
+# referral arithmetic
+
+def band_power(frequency, psd, low, high):
+    """Integral of a power density from low to high.
+
+    Each interval between points is taken as a power law, which is exact for
+    white, 1/f and one-pole roll-offs at the sweep's points. An interval with a
+    zero end is taken as linear.
+    """
+    frequency = np.asarray(frequency, float)
+    psd = np.asarray(psd, float)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise NoiseError(f"band {low:.3g} to {high:.3g} Hz is outside the sweep "
+                         f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    total = 0.0
+    for k in range(len(frequency) - 1):
+        f1, f2 = frequency[k], frequency[k + 1]
+        a, b = max(f1, low), min(f2, high)
+        if a >= b:
+            continue
+        s1, s2 = psd[k], psd[k + 1]
+        if s1 <= 0 or s2 <= 0:
+            def value(f):
+                return s1 + (s2 - s1) * (f - f1) / (f2 - f1)
+            total += 0.5 * (value(a) + value(b)) * (b - a)
+            continue
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        scale = s1 / f1 ** exponent
+        if abs(exponent + 1) < 1e-9:
+            total += scale * math.log(b / a)
+        else:
+            total += scale * (b ** (exponent + 1) - a ** (exponent + 1)) / (exponent + 1)
+    return total
+
+
+def band_density(frequency, psd, low=BAND[0], high=BAND[1]):
+    """Mean power density over a band, the white density with the same power."""
+    return band_power(frequency, psd, low, high) / (high - low)
+
+
+def corner_frequency(frequency, gain):
+    """First frequency at which |gain| falls 3 dB below its value at the first point."""
+    magnitude = np.abs(np.asarray(gain, float))
+    if magnitude[0] <= 0:
+        raise NoiseError("gain is zero at the first point")
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if below.size == 0:
+        raise NoiseError("gain never falls 3 dB within the sweep")
+    k = below[0]
+    target = math.log(magnitude[0] / math.sqrt(2))
+    fraction = (math.log(magnitude[k - 1]) - target) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    return frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction
+
+
+def sampled_variance(frequency, output_psd, low_gain, pole, low=BAND[1]):
+    """Input-referred variance that a comparison samples.
+
+    The output density at the node that the comparison reads is integrated from
+    the top of the audio band to ten times the node's slowest pole and referred
+    to the input through the gain below the band. The part below low is left to
+    the in-band terms, so it is not counted twice.
+    """
+    if pole <= 0 or low_gain <= 0:
+        raise NoiseError("pole and gain must be positive")
+    return band_power(frequency, output_psd, low, 10 * pole) / low_gain ** 2
+
+
+def sampled_density(variance, rate):
+    """One-sided density, below half the rate, of independent samples held between events.
+
+    A sequence of independent samples of the given variance, each held for
+    1/rate, has the white density 2 variance/rate at low frequency.
+    """
+    if rate <= 0:
+        raise NoiseError("sample rate must be positive")
+    return 2 * variance / rate
+
+
+def edge_gain(shift, weight, period, span):
+    """Input current, held over one period, per unit of current error at one event.
+
+    shift is the time that one ampere of error moves the event (1/slope for a
+    crossing, 1/slope_up + 1/slope_down for a reversal, whose triangle turns late
+    and comes back late). Time moved at an edge of the pulse counts whole
+    (weight 1). Time added inside a high or low stretch shifts the rest of the
+    pulse train, and counts as 1 - duty or duty of it. The duty gain is
+    1/span, so a width error w over one period is the input w span/period.
+    """
+    return weight * shift * span / period
+
+
+def leg_variance(currents, densities, capacitor_currents, slope):
+    """Variance of the itri error that the capacitor's noise builds along one leg.
+
+    A noise charge q on vtri moves itri by slope q/ic, where ic is the capacitor
+    current at that point of the ramp (dItri/dt = slope = (dItri/dq) ic). White
+    current noise of one-sided density S gives a charge variance S/2 a second,
+    and the leg passes each current once at dt = dI/slope, so the variance is the
+    integral of slope S/(2 ic^2) over the leg's currents (trapezoid).
+    """
+    currents = np.asarray(currents, float)
+    densities = np.asarray(densities, float)
+    capacitor_currents = np.abs(np.asarray(capacitor_currents, float))
+    if slope <= 0 or np.any(capacitor_currents <= 0):
+        raise NoiseError("slope and capacitor current must be positive")
+    if np.any(np.diff(currents) <= 0):
+        raise NoiseError("leg currents must increase")
+    rate = slope * densities / (2 * capacitor_currents ** 2)
+    return float(np.sum(0.5 * (rate[1:] + rate[:-1]) * np.diff(currents)))
+
+
+def dynamic_range_db(density, low=BAND[0], high=BAND[1], full_scale=FULL_SCALE_RMS):
+    """Full-scale sine against white input noise of the given density over the band."""
+    if density <= 0:
+        raise NoiseError("noise density must be positive")
+    return 20 * math.log10(full_scale / math.sqrt(density * (high - low)))
+
+
+def largest_first(terms):
+    """Terms as (name, density) pairs, largest first, and their shares of the total power."""
+    total = sum(terms.values())
+    if total <= 0:
+        raise NoiseError("no noise")
+    ordered = sorted(terms.items(), key=lambda item: item[1], reverse=True)
+    return [(name, value, 100 * value / total) for name, value in ordered]
+
+
+# operating points
+
+class Run:
+    def __init__(self, name, output, source):
+        self.name, self.output, self.source = name, output, source
+
+
+def deck_control(runs, points, operating_point=False):
+    """Control block: the noise runs at each point, with the capacitor current printed where asked."""
+    lines = [".control", "set filetype=binary"]
+    for point, params in points:
+        if params:
+            lines += [f"alterparam {key}={value}" for key, value in params.items()]
+            lines.append("reset")
+        if operating_point:
+            lines.append("op")
+            lines.append(f"print i(vcapacitor) i(vsense) > {point}_op.txt")
+        for run in runs:
+            lines.append(f"noise {run.output} {run.source} {SWEEP} 1")
+            lines.append("setplot previous")
+            lines.append(f"write {point}_{run.name}.raw")
+            lines.append("setplot const")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, header, netlist, fixture, template, params, control):
+    """Write and run one deck in folder, checking the log."""
+    deck = os.path.join(folder, f"noise_{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(f"noise at frozen operating points, {name}\n")
+        if header:
+            handle.write(f".include {header}\n")
+        handle.write(f".include {netlist}\n")
+        handle.write(fixture)
+        handle.write(template)
+        if params:
+            handle.write(".param " + " ".join(f"{key}={value}" for key, value in params.items()) + "\n")
+        handle.write(control)
+    log_path = os.path.join(folder, f"noise_{name}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=300)
+    if result.returncode != 0:
+        raise NoiseError(f"ngspice failed on {deck}, see {log_path}")
+    with open(log_path) as log:
+        text = log.read()
+    if re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: |singular matrix|KLU", text, re.M | re.I):
+        raise NoiseError(f"ngspice reported an error on {deck}, see {log_path}")
+
+
+def read_op(path):
+    """Capacitor current and itri_out of an operating point printout."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"no operating point file {path}")
+    with open(path) as handle:
+        text = handle.read()
+    values = {}
+    for match in re.finditer(r"^\s*i\((\w+)\)\s*=\s*(\S+)", text, re.M):
+        values[match.group(1)] = float(match.group(2))
+    if set(values) != {"vcapacitor", "vsense"}:
+        raise NoiseError(f"{path}: garbled operating point")
+    return values["vcapacitor"], values["vsense"]
+
+
+def spectra(folder, name):
+    frequency, vectors = read_raw(os.path.join(folder, name + ".raw"))
+    gain = vectors["onoise_spectrum"] / np.where(vectors["inoise_spectrum"] > 0, vectors["inoise_spectrum"], np.nan)
+    if not np.all(np.isfinite(gain)):
+        raise NoiseError(f"{name}: zero input-referred density")
+    return frequency, gain, device_densities(vectors)
+
+
+def grouped_power(densities, pattern, exclude=None):
+    """Sum of the squared densities of the devices whose names match pattern."""
+    chosen = [name for name in densities if re.search(pattern, name)
+              and not (exclude and re.search(exclude, name))]
+    if not chosen:
+        raise NoiseError(f"no device matches {pattern}")
+    return sum(densities[name] ** 2 for name in chosen)
+
+
+# in-band groups of each comparison. the expander, the vref follower and the
+# references are left out in band, because a slow change in them moves every
+# itri copy, or every threshold and ibias, by the same ratio, which leaves the duty
+INBAND = {
+    "crossing": {
+        "amplifier": r"^\w\.xamplifier\.",
+        "ratio_group": r"^\w\.xwindow\.xbias",
+        "copies": r"^\w\.(xcompander\.xmpo|xcomparator)\.",
+    },
+    "top": {
+        "ratio_group": r"^\w\.xwindow\.xthmax\.",
+        "copies": r"^\w\.(xcompander\.xmph|xwindow\.xh(diode|copy|cas))\.",
+    },
+    "bottom": {
+        "ratio_group": r"^\w\.xwindow\.xthmin",
+        "copies": r"^\w\.(xcompander\.xmpl|xwindow\.xl(diode|copy))\.",
+    },
+}
+
+POLY_RESISTOR = r"^\w\.xcomparator\.xshunt\."
+
+
+def estimate(folder, header, netlist, benches, scalars):
+    with open(os.path.join(benches, "noise_fixture.cir")) as handle:
+        fixture = handle.read()
+
+    period = scalars["period_s"]
+    up, down = scalars["slope_up_a_s"], scalars["slope_down_a_s"]
+    top = scalars["ithmax_a"] + up * scalars["td_high_s"]
+    bottom = scalars["ithmin_a"] - down * scalars["td_low_s"]
+    span = top - bottom
+    duty = (scalars["ibias_a"] - bottom) / span
+    if span <= 0 or not 0 < duty < 1:
+        raise NoiseError(f"window span {span:.3g} A and zero-input duty {duty:.3g} make no sense")
+    turn = 1 / up + 1 / down
+
+    # comparisons
+    comparisons = {
+        "crossing": ("v(xcomparator.compare, itri_diode)", "isig", 1.0, [1 / up, 1 / down]),
+        "top": ("v(xwindow.high)", "iprobe_high", duty, [turn]),
+        "bottom": ("v(xwindow.low)", "iprobe_low", 1 - duty, [turn]),
+    }
+    terms, figures = {}, {}
+    for name, (output, source, weight, shifts) in comparisons.items():
+        with open(os.path.join(benches, f"noise_{name}.cir")) as handle:
+            template = handle.read()
+        run = Run("node", output, source)
+        run_deck(folder, name, header, netlist, fixture, template, {}, deck_control([run], [(name, {})]))
+        frequency, gain, densities = spectra(folder, f"{name}_node")
+        if name == "crossing" and np.max(grouped_power(densities, POLY_RESISTOR)) <= 0:
+            raise NoiseError("the kit's poly resistor in the output comparator makes no noise")
+        to_input = (1 / gain) ** 2
+        for term, pattern in INBAND[name].items():
+            power = band_density(frequency, grouped_power(densities, pattern) * to_input)
+            terms[term] = terms.get(term, 0.0) + weight ** 2 * power
+        low_gain = math.exp(np.interp(math.log(BAND[0]), np.log(frequency), np.log(gain)))
+        pole = corner_frequency(frequency[frequency >= BAND[0]], gain[frequency >= BAND[0]])
+        variance = sampled_variance(frequency, grouped_power(densities, BLOCKS, ICONST_SOURCE), low_gain, pole)
+        sampled = sum(sampled_density(edge_gain(shift, 1.0, period, span) ** 2 * variance, 1 / period)
+                      for shift in shifts) * weight ** 2
+        label = "crossing" if name == "crossing" else f"reversal_{name}"
+        terms[label] = sampled
+        figures[f"{name}_pole_khz"] = pole / 1e3
+        figures[f"{name}_sampled_na"] = math.sqrt(variance) * 1e9
+
+    # capacitor over both legs of each pulse
+    levels = [bottom, scalars["ibias_a"], top]
+    points = []
+    for slope_level, direction in ((1, "up"), (0, "down")):
+        for k, level in enumerate(levels):
+            points.append((f"capacitor_{direction}{k}", {"slope_level": slope_level, "itri_target": f"{level:.6g}"}))
+    with open(os.path.join(benches, "noise_capacitor.cir")) as handle:
+        template = handle.read()
+    run = Run("vtri", "v(vtri)", "iprobe_vtri")
+    run_deck(folder, "capacitor", header, netlist, fixture, template, {},
+             deck_control([run], points, operating_point=True))
+    capacitor = 0.0
+    for direction, slope in (("up", up), ("down", down)):
+        currents, densities, capacitor_currents = [], [], []
+        for k, level in enumerate(levels):
+            point = f"capacitor_{direction}{k}"
+            icap, itri = read_op(os.path.join(folder, f"{point}_op.txt"))
+            if abs(itri - level) > 0.02 * level:
+                raise NoiseError(f"{point}: servo reached itri {itri:.4g} A, not {level:.4g} A")
+            frequency, gain, devices = spectra(folder, f"{point}_vtri")
+            current = grouped_power(devices, BLOCKS) / gain ** 2
+            leg = period / 4
+            densities.append(band_density(frequency, current, 0.1 / leg, 1 / leg))
+            currents.append(itri)
+            capacitor_currents.append(icap)
+        order = np.argsort(currents)
+        currents = np.array(currents)[order]
+        densities = np.array(densities)[order]
+        capacitor_currents = np.array(capacitor_currents)[order]
+        low_leg = leg_variance(currents[:2], densities[:2], capacitor_currents[:2], slope)
+        high_leg = leg_variance(currents[1:], densities[1:], capacitor_currents[1:], slope)
+        capacitor += sampled_density(edge_gain(1 / slope, 1 - duty, period, span) ** 2 * low_leg, 1 / period)
+        capacitor += sampled_density(edge_gain(1 / slope, duty, period, span) ** 2 * high_leg, 1 / period)
+        figures[f"capacitor_{direction}_mid_pa_rthz"] = math.sqrt(densities[1]) * 1e12
+        figures[f"capacitor_{direction}_mid_na"] = abs(capacitor_currents[1]) * 1e9
+    terms["capacitor"] = capacitor
+    return terms, figures, duty
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="parameter file of the model at this corner")
+    arguments = parser.parse_args(argv)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        scalars, _ = model_params.read(arguments.params)
+        folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+        header = os.environ.get("SIGNOFF_HEADER", "")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist or not os.path.isfile(netlist):
+            raise NoiseError("SIGNOFF_NETLIST is not set or missing")
+        if not header or not os.path.isfile(header):
+            raise NoiseError("SIGNOFF_HEADER is not set or missing")
+        terms, figures, duty = estimate(folder, header, netlist, os.path.join(root, "benches"), scalars)
+        total = sum(terms.values())
+        ordered = largest_first(terms)
+    except (NoiseError, model_params.ParamError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"dr_db = {dynamic_range_db(total):.4g}")
+    print(f"noise_total_pa_rthz = {math.sqrt(total) * 1e12:.4g}")
+    print(f"noise_total_na_rms = {math.sqrt(total * (BAND[1] - BAND[0])) * 1e9:.4g}")
+    for name, value, share in ordered:
+        print(f"noise_{name}_pa_rthz = {math.sqrt(value) * 1e12:.4g}")
+        print(f"noise_{name}_share_pct = {share:.4g}")
+    for name, value in figures.items():
+        print(f"noise_{name} = {value:.4g}")
+    print(f"noise_duty_zero_pct = {100 * duty:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

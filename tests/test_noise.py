@@ -1,0 +1,228 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import noise  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+BOLTZMANN = 1.380649e-23
+
+
+def write_raw(path, frequency, vectors, points=None):
+    names = ["frequency"] + list(vectors)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points or len(frequency)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    data = np.column_stack([frequency] + [vectors[name] for name in vectors]).astype("<f8")
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(data.tobytes())
+
+
+def grid():
+    return np.logspace(1, 9, 81)
+
+
+# integration
+
+def test_white_density_over_band():
+    frequency = grid()
+    psd = np.full_like(frequency, 4e-24)
+    assert noise.band_power(frequency, psd, 100, 8e3) == pytest.approx(4e-24 * 7900, rel=1e-9)
+    assert noise.band_density(frequency, psd) == pytest.approx(4e-24, rel=1e-9)
+
+
+def test_one_pole_to_ten_times_its_pole():
+    frequency = grid()
+    pole = 1e6
+    psd = 1e-24 / (1 + (frequency / pole) ** 2)
+    expected = 1e-24 * pole * (math.atan(10) - math.atan(8e3 / pole))
+    gain = 2e5
+    output = psd * gain ** 2
+    assert noise.sampled_variance(frequency, output, gain, pole) == pytest.approx(expected, rel=0.01)
+
+
+def test_one_over_f_over_band():
+    frequency = grid()
+    assert noise.band_power(frequency, 1e-20 / frequency, 100, 8e3) == pytest.approx(1e-20 * math.log(80), rel=1e-9)
+
+
+def test_band_outside_sweep_fails():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(noise.NoiseError):
+        noise.band_power(frequency, np.ones(31), 100, 8e3)
+
+
+def test_corner_of_one_pole():
+    frequency = grid()
+    gain = 1e5 / np.sqrt(1 + (frequency / 3e5) ** 2)
+    assert noise.corner_frequency(frequency, gain) == pytest.approx(3e5, rel=0.02)
+    with pytest.raises(noise.NoiseError):
+        noise.corner_frequency(frequency, np.ones_like(frequency))
+
+
+# referral
+
+def test_sampled_white_noise_density():
+    assert noise.sampled_density(1e-16, 1e5) == pytest.approx(2e-21)
+
+
+def test_held_samples_have_the_stated_density():
+    rate, hold = 1e5, 64
+    samples = np.random.default_rng(1).normal(0, 1e-8, 4096)
+    signal = np.repeat(samples, hold)
+    step = 1 / (rate * hold)
+    spectrum = np.abs(np.fft.rfft(signal)) ** 2 * 2 * step / len(signal)
+    frequency = np.fft.rfftfreq(len(signal), step)
+    low = spectrum[(frequency > 0) & (frequency < 0.1 * rate)].mean()
+    assert low == pytest.approx(noise.sampled_density(1e-16, rate), rel=0.1)
+
+
+def test_crossing_edge_gain_is_half():
+    slope, period = 0.8, 10e-6
+    span = slope * period / 2
+    assert noise.edge_gain(1 / slope, 1.0, period, span) == pytest.approx(0.5)
+
+
+def test_reversal_edge_gain_follows_its_stretch():
+    slope, period = 0.8, 10e-6
+    span = slope * period / 2
+    top = noise.edge_gain(2 / slope, 0.3, period, span)
+    bottom = noise.edge_gain(2 / slope, 0.7, period, span)
+    assert top == pytest.approx(0.3)
+    assert bottom == pytest.approx(0.7)
+
+
+def test_capacitor_leg_of_white_noise():
+    slope, density, icap = 0.8, 2e-24, 2e-7
+    currents = [0.5e-6, 2.5e-6]
+    duration = 2e-6 / slope
+    expected = (slope / icap) ** 2 * density / 2 * duration
+    assert noise.leg_variance(currents, [density] * 2, [icap, -icap], slope) == pytest.approx(expected)
+    with pytest.raises(noise.NoiseError):
+        noise.leg_variance(currents[::-1], [density] * 2, [icap] * 2, slope)
+    with pytest.raises(noise.NoiseError):
+        noise.leg_variance(currents, [density] * 2, [icap, 0], slope)
+
+
+def test_capacitor_leg_weights_the_low_current_end():
+    rising = noise.leg_variance([1e-6, 2e-6], [1e-24, 1e-24], [1e-7, 2e-7], 1.0)
+    assert rising == pytest.approx(1e-6 * 0.5 * (5e-24 / 1e-14 + 5e-24 / 4e-14))
+
+
+def test_dynamic_range_of_known_noise():
+    density = (noise.FULL_SCALE_RMS / 1000) ** 2 / 7900
+    assert noise.dynamic_range_db(density) == pytest.approx(60.0)
+    assert noise.FULL_SCALE_RMS == pytest.approx(1.4142e-6, rel=1e-4)
+
+
+def test_terms_largest_first_in_both_orders():
+    for terms in ({"a": 1.0, "b": 3.0}, {"b": 3.0, "a": 1.0}):
+        ordered = noise.largest_first(terms)
+        assert [name for name, _, _ in ordered] == ["b", "a"]
+        assert [share for _, _, share in ordered] == pytest.approx([75.0, 25.0])
+
+
+# spectrum files
+
+def test_raw_file_and_device_totals(tmp_path):
+    frequency = grid()
+    first, second = np.full(81, 3e-9), np.full(81, 4e-9)
+    vectors = {"inoise_spectrum": np.full(81, 1e-12), "onoise_spectrum": np.full(81, 5e-9),
+               "onoise_n.xa.m1.nsg13_lv_nmos": first, "onoise_n.xa.m1.nsg13_lv_nmos_idid": first,
+               "onoise_r2": second, "onoise_r2_thermal": second}
+    path = tmp_path / "plot.raw"
+    write_raw(path, frequency, vectors)
+    read_frequency, read_vectors = noise.read_raw(str(path))
+    assert np.allclose(read_frequency, frequency)
+    totals = noise.device_densities(read_vectors)
+    assert sorted(totals) == ["n.xa.m1.nsg13_lv_nmos", "r2"]
+
+
+def test_device_totals_must_add_up(tmp_path):
+    vectors = {"inoise_spectrum": np.ones(3), "onoise_spectrum": np.full(3, 2.0), "onoise_r1": np.ones(3)}
+    with pytest.raises(noise.NoiseError):
+        noise.device_densities(vectors)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(tmp_path / "absent.raw"))
+
+
+def test_truncated_spectrum_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, grid(), {"inoise_spectrum": np.ones(81), "onoise_spectrum": np.ones(81)}, points=90)
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(path))
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: test\nNo. Variables: two\nBinary:\n" + bytes(64))
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(path))
+    path.write_text("frequency onoise_spectrum\n1 2\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(path))
+
+
+def test_spectrum_without_output_fails(tmp_path):
+    path = tmp_path / "plain.raw"
+    write_raw(path, grid(), {"inoise_spectrum": np.ones(81)})
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(path))
+
+
+def test_non_finite_spectrum_fails(tmp_path):
+    path = tmp_path / "nan.raw"
+    values = np.ones(81)
+    values[5] = np.nan
+    write_raw(path, grid(), {"inoise_spectrum": values, "onoise_spectrum": np.ones(81)})
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(path))
+
+
+def test_garbled_operating_point_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("i(vcapacitor) = -2.3e-07\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_op(str(path))
+    path.write_text("i(vcapacitor) = -2.3e-07\ni(vsense) = 2.4e-06\n")
+    assert noise.read_op(str(path)) == (-2.3e-7, 2.4e-6)
+
+
+def test_missing_parameter_fails(tmp_path, monkeypatch):
+    params = tmp_path / "short.params"
+    params.write_text("vdd_v 1.2\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(params))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(params))
+    assert noise.main([str(params)]) == 1
+    assert noise.main([str(tmp_path / "absent.params")]) == 1
+
+
+def test_missing_netlist_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert noise.main([os.path.join(CASES, "model_ideal.params")]) == 1
+
+
+# ngspice
+
+def test_resistor_noise_from_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(os.path.join(CASES, "noise_resistor.cir"), tmp_path)
+    subprocess.run(["ngspice", "-b", "noise_resistor.cir"], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=60)
+    frequency, vectors = noise.read_raw(str(tmp_path / "noise_resistor.raw"))
+    totals = noise.device_densities(vectors)
+    current = {name: (density / (vectors["onoise_spectrum"] / vectors["inoise_spectrum"])) ** 2
+               for name, density in totals.items()}
+    kt4 = 4 * BOLTZMANN * 300.15
+    assert np.allclose(current["r1"], kt4 / 1e6, rtol=0.01)
+    assert np.allclose(current["r2"], kt4 / 3e6, rtol=0.01)
