@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
-"""Dynamic range of the modulator from .noise at frozen operating points.
+"""Dynamic range of the modulator, estimated from .noise at frozen operating points.
 
-ngspice has no periodic noise analysis, so every figure printed here is an
-estimate. Each comparison (the output crossing and the two reversals) and the
-integrating capacitor is simulated at a frozen operating point with its
-neighbours in place. Two kinds of term are summed as input-referred power
-densities over 100 Hz to 8 kHz: the in-band density of the devices that move
-one comparison against the others (amplifier, copies, ratio group), and the
-wideband noise that each comparison samples once an edge. The capacitor's own
-term is its integrated noise charge over both legs of every pulse.
+ngspice has no periodic noise analysis, so every figure printed here is an estimate.
 """
 
 import argparse
