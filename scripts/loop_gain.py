@@ -137,7 +137,8 @@ def run_ngspice(folder, deck, log_name, timeout=None):
         raise LoopError(f"ngspice failed on {deck}, see {log_name}")
     with open(log_path) as log:
         text = log.read()
-    if re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: ", text, re.M):
+    if re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: |interrupted due to error|"
+                 r"Timestep too small|Unable to open input file", text, re.M):
         raise LoopError(f"ngspice reported an error on {deck}, see {log_name}")
     return text
 

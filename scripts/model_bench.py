@@ -9,10 +9,12 @@ noise estimate reads the same parameter file. Figures are printed as
 """
 
 import os
-import re
 import subprocess
 import sys
+import time
 
+import loop_gain
+import model_fit
 import pwm
 
 ROOT = os.getcwd()
@@ -25,28 +27,8 @@ SETTLE_S = 3e-6
 SEGMENT_S = SETTLE_S + 28e-6
 FIRST_SETTLE_S = 5e-6
 
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|Unable to open input file|no such command", re.M)
-
-
 class BenchError(Exception):
     pass
-
-
-def run_spice(folder, name, text, timeout=900):
-    """Write and run one ngspice deck in folder; return its log, or raise on any error."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0 or ERROR.search(text):
-        raise BenchError(f"ngspice failed on {deck}, see {name}.log")
-    return text
 
 
 def transistor_steps(folder, header, netlist):
@@ -68,7 +50,10 @@ def transistor_steps(folder, header, netlist):
         ".end",
         "",
     ])
-    run_spice(folder, "model_steps", text)
+    deck = os.path.join(folder, "model_steps.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    loop_gain.run_ngspice(folder, deck, "model_steps.log")
     time, (pdm, slope) = pwm.read_wrdata(os.path.join(folder, "model_steps.txt"), 2)
     windows = {0.0: (FIRST_SETTLE_S, first), INPUTS_A[0]: (first + SETTLE_S, second),
                INPUTS_A[2]: (second + SETTLE_S, stop)}
@@ -81,24 +66,59 @@ def gain(duties):
     return (duties[high] - duties[low]) / ((high - low) * 1e6)
 
 
+def noise(folder, params):
+    """The noise estimate's figures, from its own script on the same parameter file."""
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/noise.py"), params], cwd=ROOT,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, "noise.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the noise estimate failed, see noise.log: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable line from the noise estimate: {line}")
+    if "dr_db" not in figures:
+        raise BenchError("the noise estimate printed no dr_db")
+    return figures
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    figures = {}
+    params = os.path.join(folder, "model.params")
+    figures, seconds = {}, {}
     try:
         if not header or not netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+
+        start = time.monotonic()
+        model_fit.fit_corner("model.params")
+        seconds["fit"] = time.monotonic() - start
+
+        start = time.monotonic()
         transistor = transistor_steps(folder, header, netlist)
+        seconds["transistors"] = time.monotonic() - start
         duties = {level: result["duty_pct"] for level, result in transistor.items()}
         figures["transistor_duty_zero_pct"] = duties[0.0]
         figures["transistor_duty_negative_pct"] = duties[INPUTS_A[0]]
         figures["transistor_duty_positive_pct"] = duties[INPUTS_A[2]]
         figures["transistor_carrier_khz"] = transistor[0.0]["carrier_khz"]
         figures["transistor_gain_pct_ua"] = gain(duties)
-    except (BenchError, pwm.MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+
+        start = time.monotonic()
+        figures.update(noise(folder, params))
+        seconds["noise"] = time.monotonic() - start
+    except (BenchError, model_fit.FitError, loop_gain.LoopError, pwm.MeasurementError, OSError,
+            subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for name, value in seconds.items():
+        print(f"ran the {name} in {value:.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
