@@ -1,0 +1,81 @@
+`timescale 1ns/1ps
+
+module pdm_modulator_run;
+
+  localparam real PI = 3.141592653589793;
+  localparam real RAMP_S = 10e-6;
+  localparam real IREF_A = 0.475e-6;
+  localparam real ITUN_A = 570e-9;
+
+  real vdd = 0.0, vss = 0.0, iref = 0.0, itun = 0.0, iin = 0.0;
+  logic pdm, pdm_b;
+
+  string out_path;
+  real stop_s, iin_dc, iin_amp, tone_hz;
+  int preset, fd;
+  bit writing = 0;
+  real vdd_final, itun_final, level, omega_ns;
+
+  pdm_modulator dut (.vdd(vdd), .vss(vss), .iref(iref), .itun(itun), .iin(iin), .pdm(pdm), .pdm_b(pdm_b));
+
+  function real ramp(input real t);
+    if (preset) return 1.0;
+    return t >= RAMP_S ? 1.0 : t / RAMP_S;
+  endfunction
+
+  task drive(input real t);
+    vdd = vdd_final * ramp(t);
+    iref = IREF_A * ramp(t);
+    itun = itun_final * ramp(t);
+    iin = iin_dc + iin_amp * $sin(2.0 * PI * tone_hz * t);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("out=%s", out_path)) $fatal(1, "pdm_modulator_run: no +out=FILE given");
+    if (!$value$plusargs("stop_s=%f", stop_s)) $fatal(1, "pdm_modulator_run: no +stop_s= given");
+    if (!$value$plusargs("iin_dc=%f", iin_dc)) iin_dc = 0.0;
+    if (!$value$plusargs("iin_amp=%f", iin_amp)) iin_amp = 0.0;
+    if (!$value$plusargs("tone_hz=%f", tone_hz)) tone_hz = 0.0;
+    if (!$value$plusargs("preset=%d", preset)) preset = 0;
+    if (preset != 0 && preset != 1) $fatal(1, "pdm_modulator_run: +preset= must be 0 or 1");
+    if (stop_s <= 0.0) $fatal(1, "pdm_modulator_run: +stop_s= must be positive");
+    fd = $fopen(out_path, "w");
+    if (fd == 0) $fatal(1, "pdm_modulator_run: cannot write %s", out_path);
+
+    omega_ns = 2.0 * PI * tone_hz * 1e-9;
+    wait (dut.ready);
+    vdd_final = dut.vdd_v;
+    itun_final = ITUN_A * (dut.temp_c + 273.15) / 300.15;
+    drive(0.0);
+    level = pdm ? vdd_final : 0.0;
+    $fwrite(fd, "%.12e %.6g\n", 0.0, level);
+    writing = 1;
+
+    // inputs change between the model's steps, which sample them at whole 10 ns
+    #5;
+    while (preset == 0 && $realtime * 1e-9 < RAMP_S + 20e-9) begin
+      drive($realtime * 1e-9);
+      #10;
+    end
+    if (tone_hz != 0.0 && iin_amp != 0.0)
+      forever begin
+        iin = iin_dc + iin_amp * $sin(omega_ns * $realtime);
+        #10;
+      end
+  end
+
+  always @(pdm) if (writing && (pdm ? vdd_final : 0.0) != level) begin
+    $fwrite(fd, "%.12e %.6g\n", $realtime * 1e-9, level);
+    level = pdm ? vdd_final : 0.0;
+    $fwrite(fd, "%.12e %.6g\n", $realtime * 1e-9, level);
+  end
+
+  initial begin
+    wait (dut.ready);
+    #(stop_s * 1e9);
+    $fwrite(fd, "%.12e %.6g\n", $realtime * 1e-9, pdm ? vdd_final : 0.0);
+    $fclose(fd);
+    $finish;
+  end
+
+endmodule
