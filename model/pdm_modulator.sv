@@ -38,7 +38,7 @@ module pdm_modulator (
   real scalar_values[0:SCALARS-1];
   bit scalar_seen[0:SCALARS-1];
 
-  // tables, one after another; the compander holds ln(itri/iconst), and its inverse is the last
+  // tables one after another, the compander as ln(itri/iconst) and its inverse last
   real table_x[$];
   real table_y[$];
   int table_first[0:TABLES];
@@ -58,7 +58,7 @@ module pdm_modulator (
   string fields[0:2];
   bit field_plain[0:2];
 
-  initial begin
+  task name_items();
     scalar_names[0] = "vdd_v";
     scalar_names[1] = "temp_c";
     scalar_names[2] = "iref_a";
@@ -81,7 +81,7 @@ module pdm_modulator (
     table_names[AMPLIFIER] = "amplifier";
     table_names[TD_RISE] = "td_rise";
     table_names[TD_FALL] = "td_fall";
-  end
+  endtask
 
   function automatic bit is_digit(input int c);
     return c >= "0" && c <= "9";
@@ -97,8 +97,8 @@ module pdm_modulator (
     return 1;
   endfunction
 
-  // what python's float() takes: digits with single underscores between them, an optional point
-  // and exponent; 0 is a number, 1 is not a number, 2 is a number that is not finite
+  // Accepts what python's float() takes, which allows single underscores between digits.
+  // Returns 0 for a finite number, 1 for text that is not a number and 2 for inf or nan.
   real number_value;
   function automatic int read_number(input string text);
     string plain;
@@ -136,7 +136,7 @@ module pdm_modulator (
 
     plain = "";
     for (int k = 0; k < n; k++) if (text[k] != "_") plain = {plain, text.substr(k, k)};
-    number_value = plain.atoreal();
+    void'($sscanf(plain, "%f", number_value));
     if (number_value != number_value || number_value - number_value != 0.0) return 2;
     return 0;
   endfunction
@@ -204,6 +204,7 @@ module pdm_modulator (
     string buffer;
     int fd, code, size, first, field_start;
     bit comment, after_cr, in_field, line_open;
+    name_items();
     if (!$value$plusargs("params=%s", path)) $fatal(1, "pdm_modulator: no +params=FILE given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "%s: cannot read the parameter file", path);
