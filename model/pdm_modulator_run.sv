@@ -30,14 +30,29 @@ module pdm_modulator_run;
     iin = iin_dc + iin_amp * $sin(2.0 * PI * tone_hz * t);
   endtask
 
+  // numbers are read as the parameter file's are, so that a garbled one stops the run
+  function real plusarg_number(input string name, input string text);
+    if (dut.read_number(text) != 0) $fatal(1, "pdm_modulator_run: +%s=%s is not a number", name, text);
+    return dut.number_value;
+  endfunction
+
   initial begin
+    string text;
+    stop_s = 0.0;
+    iin_dc = 0.0;
+    iin_amp = 0.0;
+    tone_hz = 0.0;
+    preset = 0;
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "pdm_modulator_run: no +out=FILE given");
-    if (!$value$plusargs("stop_s=%f", stop_s)) $fatal(1, "pdm_modulator_run: no +stop_s= given");
-    if (!$value$plusargs("iin_dc=%f", iin_dc)) iin_dc = 0.0;
-    if (!$value$plusargs("iin_amp=%f", iin_amp)) iin_amp = 0.0;
-    if (!$value$plusargs("tone_hz=%f", tone_hz)) tone_hz = 0.0;
-    if (!$value$plusargs("preset=%d", preset)) preset = 0;
-    if (preset != 0 && preset != 1) $fatal(1, "pdm_modulator_run: +preset= must be 0 or 1");
+    if (!$value$plusargs("stop_s=%s", text)) $fatal(1, "pdm_modulator_run: no +stop_s= given");
+    stop_s = plusarg_number("stop_s", text);
+    if ($value$plusargs("iin_dc=%s", text)) iin_dc = plusarg_number("iin_dc", text);
+    if ($value$plusargs("iin_amp=%s", text)) iin_amp = plusarg_number("iin_amp", text);
+    if ($value$plusargs("tone_hz=%s", text)) tone_hz = plusarg_number("tone_hz", text);
+    if ($value$plusargs("preset=%s", text)) begin
+      if (text != "0" && text != "1") $fatal(1, "pdm_modulator_run: +preset= must be 0 or 1");
+      preset = text == "1";
+    end
     if (stop_s <= 0.0) $fatal(1, "pdm_modulator_run: +stop_s= must be positive");
     fd = $fopen(out_path, "w");
     if (fd == 0) $fatal(1, "pdm_modulator_run: cannot write %s", out_path);

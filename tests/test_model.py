@@ -92,6 +92,18 @@ def test_missing_file_fails(tmp_path, bench):
             model_sim.self_check(str(tmp_path), params)
 
 
+@pytest.mark.parametrize("plusargs", [
+    {"stop_s": "1e-6", "iin_dc": "1x"},
+    {"stop_s": "1e-6", "tone_hz": "1k"},
+    {"stop_s": "1e-6", "preset": "2"},
+    {"iin_dc": "0"},
+])
+def test_garbled_or_missing_plusarg_fails(tmp_path, plusargs):
+    executable = model_sim.compile_model(str(tmp_path))
+    with pytest.raises(model_sim.SimulationError, match="pdm_modulator_run"):
+        model_sim.run(executable, dict(params=IDEAL, **plusargs), out=str(tmp_path / "pdm.txt"))
+
+
 def test_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(model_sim.SimulationError, match="iverilog"):
