@@ -130,10 +130,10 @@ runs by hand as::
    iverilog -g2012 -o build/model/check.vvp model/pdm_modulator.sv model/pdm_modulator_check.sv
    vvp -n build/model/check.vvp +params=tests/cases/model_tt.params
 
-On the ideal parameter file (``tests/cases/model_ideal.params``) a static run
-of 150 us took 0.08 to 0.13 s in vvp and a 10.15 ms run of a 1 kHz tone at
-1.6 uA with preset 1 took 8.0 s, single-threaded, on the machine that wrote
-this page::
+In one run on the ideal parameter file (``tests/cases/model_ideal.params``),
+each of the static runs of 150 us at -1.6, 0 and +1.6 uA took 0.11 to 0.13 s
+in vvp, and a 10.15 ms run of a 1 kHz tone at 1.6 uA with preset 1 took
+6.9 s, single-threaded. The tone run was::
 
    vvp -n build/model/run.vvp +params=tests/cases/model_ideal.params +out=build/model/tone.txt \
        +stop_s=10.15e-3 +iin_amp=1.6e-6 +tone_hz=1000 +preset=1
