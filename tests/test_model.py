@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import numpy as np
@@ -69,6 +70,35 @@ def test_self_check_passes_on_the_recorded_tt_file(tmp_path):
 def test_self_check_passes_on_the_ideal_file(tmp_path):
     text = model_sim.self_check(str(tmp_path), IDEAL)
     assert "carrier 100.000 kHz, duty 50.000 %" in text
+
+
+@pytest.mark.parametrize("name, changes, failing", [
+    ("offset.params", [("ibias_a 2.5e-6", "ibias_a 2.6e-6")], "zero-input duty"),
+    ("slow.params", [("ramp_up 5e-6 0.4", "ramp_up 5e-6 0.25"), ("ramp_down 5e-6 -0.4", "ramp_down 5e-6 -0.25")],
+     "carrier"),
+    ("fast.params", [("ramp_up 5e-6 0.4", "ramp_up 5e-6 0.55"), ("ramp_down 5e-6 -0.4", "ramp_down 5e-6 -0.55")],
+     "carrier"),
+    ("inverted.params", [("amplifier -1.6e-6 -1.6e-6", "amplifier -1.6e-6 1.6e-6"),
+                         ("amplifier 1.6e-6 1.6e-6", "amplifier 1.6e-6 -1.6e-6")], "positive input"),
+])
+def test_self_check_fails_on_a_modulator_out_of_range(tmp_path, name, changes, failing):
+    params = variant(tmp_path, name, changes)
+    with pytest.raises(model_sim.SimulationError, match=f"FAIL  {failing}"):
+        model_sim.self_check(str(tmp_path), params)
+
+
+def test_self_check_limits_hold_just_inside(tmp_path):
+    params = variant(tmp_path, "inside.params", [("ibias_a 2.5e-6", "ibias_a 2.56e-6")])
+    text = model_sim.self_check(str(tmp_path), params)
+    duty = float(re.search(r"zero input: .* duty ([0-9.]+) %", text).group(1))
+    assert duty == pytest.approx(51.5, abs=0.05)
+    assert "PASS" in text.splitlines()
+
+
+def test_run_without_its_trace_fails(tmp_path):
+    executable = model_sim.compile_model(str(tmp_path), model_sim.CHECK, "check")
+    with pytest.raises(model_sim.SimulationError, match="wrote no"):
+        model_sim.run(executable, {"params": IDEAL}, out=str(tmp_path / "pdm.txt"))
 
 
 @pytest.mark.parametrize("bench", ["run", "check"])
