@@ -291,6 +291,19 @@ def test_window_delays_lengthen_the_period(tmp_path, td_high, td_low, period_us)
     assert 1e6 * period == pytest.approx(period_us, abs=0.01)
 
 
+# A td_high of 7 us carries the ideal ramp past over_trip (9 uA) for its last 1.375 us. A sink stronger
+# than the ramp holds itri_out at the trip, so the period is 5 + 7 us up and 10.625 us down. A sink of
+# 0.05 V/us lets u climb 0.04125 V further, which it leaves again at 0.13 V/us.
+@pytest.mark.parametrize("over_slew, period_us", [(1e5, 5 + 7 + 10.625), (5e4, 5 + 7 + 0.04125 / 0.13 + 10.625)])
+def test_over_range_sink_trips_and_pulls_down(tmp_path, over_slew, period_us):
+    params = variant(tmp_path, "over.params", [("td_high_s 0", "td_high_s 7e-6"),
+                                               ("over_slew_v_s 1e5", f"over_slew_v_s {over_slew!r}")])
+    path = model_sim.pdm_trace(str(tmp_path), params, 200e-6)
+    time, (value,) = pwm.read_wrdata(path, 1)
+    _, _, period = pwm.period_duties(time, value)
+    assert 1e6 * period == pytest.approx(period_us, abs=0.02)
+
+
 def test_ideal_tone_has_the_duty_swing_and_no_distortion(tmp_path):
     path = model_sim.pdm_trace(str(tmp_path), IDEAL, 1.2e-3, iin_amp=1.6e-6, tone_hz=1e3)
     figures = pwm.thd(path, 1e3, 0.1e-3, 1)
