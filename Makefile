@@ -4,7 +4,7 @@ GDS := build/gds/pdm_integrator.gds
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_cold_passive_fast,ff_hot_passive_slow
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test unit layout rules signoff pending plots crossings clean
+.PHONY: sim test unit model layout rules signoff pending plots crossings clean
 
 sim: $(GDS)
 	signoff sim signoff/pdm.toml zero --corner tt --samples 0
@@ -13,6 +13,11 @@ test: unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/check.vvp model/pdm_modulator.sv model/pdm_modulator_check.sv
+	vvp -n build/model/check.vvp +params=tests/cases/model_tt.params
 
 layout: $(GDS)
 

@@ -45,13 +45,11 @@ Parameter file
 --------------
 
 The model accepts exactly the files that ``scripts/model_params.py`` accepts,
-with three exceptions that it refuses because its equations cannot use them:
-
-- a compander ratio that is zero or negative, or that does not rise strictly
-  with u (the comparisons need the inverse table),
-- iref_a, itun_a or iconst_a that is zero or negative,
-- a number written with digits other than ASCII, which python's ``float()``
-  takes.
+except a number written with digits other than ASCII, which python's
+``float()`` takes and the model refuses. Both refuse a compander ratio that is
+zero or negative or that does not rise strictly with u, because the
+comparisons need the inverse table, and an iref_a, itun_a or iconst_a that is
+zero or negative.
 
 Lines and fields are split where python splits them, including the Unicode
 line and space characters, and a file that is not UTF-8 is refused. Every

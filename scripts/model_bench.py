@@ -15,6 +15,7 @@ import time
 
 import loop_gain
 import model_fit
+import model_sim
 import pwm
 
 ROOT = os.getcwd()
@@ -22,6 +23,14 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # static inputs of the gain, and the transistor run's segments
 INPUTS_A = (-1.6e-6, 0.0, 1.6e-6)
+# tone of the thd row, 3.2 uApp at 1 kHz, fitted over ten tone periods after the start
+TONE_HZ = 1e3
+TONE_AMPLITUDE_A = 1.6e-6
+TONE_START_S = 100e-6
+TONE_PERIODS = 10
+STATIC_STOP_S = 100e-6
+STATIC_START_S = 30e-6
+
 # each segment holds at least one whole period at the slowest carrier (79 kHz at ss_cold)
 SETTLE_S = 3e-6
 SEGMENT_S = SETTLE_S + 28e-6
@@ -60,10 +69,44 @@ def transistor_steps(folder, header, netlist):
     return {level: pwm.segment_duty(time, pdm, *span, marks=slope) for level, span in windows.items()}
 
 
+def model_runs(folder, params):
+    """THD and harmonics of the tone, and the duty at each static input, from the model in Icarus."""
+    stop = TONE_START_S + TONE_PERIODS / TONE_HZ + 50e-6
+    tone = model_sim.pdm_trace(folder, params, stop, iin_amp=TONE_AMPLITUDE_A, tone_hz=TONE_HZ, name="model_tone")
+    figures = pwm.thd(tone, TONE_HZ, TONE_START_S, TONE_PERIODS)
+    static = {}
+    for level in INPUTS_A:
+        path = model_sim.pdm_trace(folder, params, STATIC_STOP_S, iin_dc=level, name=f"model_static_{level * 1e6:+.1f}")
+        time_s, (pdm,) = pwm.read_wrdata(path, 1)
+        static[level] = pwm.segment_duty(time_s, pdm, STATIC_START_S, STATIC_STOP_S)
+    return figures, static
+
+
 def gain(duties):
     """Duty-versus-input gain in percent per microampere, from the outer static inputs."""
     low, high = INPUTS_A[0], INPUTS_A[-1]
     return (duties[high] - duties[low]) / ((high - low) * 1e6)
+
+
+def gain_error(model, transistor):
+    """Magnitude of the model's gain error against the transistors' gain, in percent."""
+    if transistor == 0:
+        raise BenchError("the transistors' duty does not move with the input")
+    return 100 * abs(model - transistor) / abs(transistor)
+
+
+def read_figures(text):
+    """'name = number' lines of a script's output; any other line is an error."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        try:
+            if not equals or not name.strip():
+                raise ValueError
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable line: {line}")
+    return figures
 
 
 def noise(folder, params):
@@ -74,13 +117,7 @@ def noise(folder, params):
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the noise estimate failed, see noise.log: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise BenchError(f"unreadable line from the noise estimate: {line}")
+    figures = read_figures(result.stdout)
     if "dr_db" not in figures:
         raise BenchError("the noise estimate printed no dr_db")
     return figures
@@ -101,6 +138,19 @@ def main():
         seconds["fit"] = time.monotonic() - start
 
         start = time.monotonic()
+        tone, static = model_runs(os.path.join(folder, "model"), params)
+        seconds["model"] = time.monotonic() - start
+        model_duties = {level: result["duty_pct"] for level, result in static.items()}
+        figures["thd_pct"] = tone["thd_pct"]
+        for name in ("duty_h2_pct", "duty_h3_pct", "duty_h5_pct", "duty_fundamental_pct", "duty_mean_pct"):
+            figures[f"model_{name}"] = tone[name]
+        figures["model_duty_zero_pct"] = model_duties[0.0]
+        figures["model_duty_negative_pct"] = model_duties[INPUTS_A[0]]
+        figures["model_duty_positive_pct"] = model_duties[INPUTS_A[2]]
+        figures["model_carrier_khz"] = static[0.0]["carrier_khz"]
+        figures["model_gain_pct_ua"] = gain(model_duties)
+
+        start = time.monotonic()
         transistor = transistor_steps(folder, header, netlist)
         seconds["transistors"] = time.monotonic() - start
         duties = {level: result["duty_pct"] for level, result in transistor.items()}
@@ -109,12 +159,13 @@ def main():
         figures["transistor_duty_positive_pct"] = duties[INPUTS_A[2]]
         figures["transistor_carrier_khz"] = transistor[0.0]["carrier_khz"]
         figures["transistor_gain_pct_ua"] = gain(duties)
+        figures["gain_error_pct"] = gain_error(figures["model_gain_pct_ua"], figures["transistor_gain_pct_ua"])
 
         start = time.monotonic()
         figures.update(noise(folder, params))
         seconds["noise"] = time.monotonic() - start
-    except (BenchError, model_fit.FitError, loop_gain.LoopError, pwm.MeasurementError, OSError,
-            subprocess.SubprocessError) as error:
+    except (BenchError, model_fit.FitError, loop_gain.LoopError, model_sim.SimulationError, pwm.MeasurementError,
+            OSError, subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in seconds.items():

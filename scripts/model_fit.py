@@ -51,6 +51,9 @@ FIGURES = {
     "output_comparator": DELAY_FIGURES,
     "amplifier": AMPLIFIER_FIGURES,
 }
+# the triangle is settled by 60 us and the bench measures its first period after that, which ends
+# before 92 us even at the slowest carrier, so the fit stops the trace at 100 us instead of 160 us
+SHORTENED = {"integrator": ("tran 20n 160u 0 10n", "tran 20n 100u 0 10n")}
 OUTPUTS = {"compander": ("compander.txt",), "integrator": ("triangle.txt",)}
 
 
@@ -126,6 +129,11 @@ def run_bench(name, root, folder, header, netlist, stdcells):
     """Write and run one block deck; returns its log and the wall time in seconds."""
     with open(os.path.join(root, "benches", f"{name}.sp")) as handle:
         bench = handle.read()
+    if name in SHORTENED:
+        old, new = SHORTENED[name]
+        if bench.count(old) != 1:
+            raise FitError(f"{name}: the bench no longer holds '{old}' once")
+        bench = bench.replace(old, new)
     deck = os.path.join(folder, f"fit_{name}.sp")
     with open(deck, "w") as handle:
         handle.write(build_deck(bench, name, header, netlist, stdcells))

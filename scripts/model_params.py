@@ -56,6 +56,14 @@ def parse(text, origin="<text>"):
         raise ParamError(f"{origin}: missing or too short: {', '.join(missing)}")
     tables = {name: (np.array([row[0] for row in table]), np.array([row[1] for row in table]))
               for name, table in rows.items()}
+
+    # the model works in u through the inverse expander, and scales by these three
+    ratio = tables["compander"][1]
+    if np.any(ratio <= 0) or np.any(np.diff(ratio) <= 0):
+        raise ParamError(f"{origin}: the compander ratio must be positive and rise with u")
+    for name in ("iref_a", "itun_a", "iconst_a"):
+        if scalars[name] <= 0:
+            raise ParamError(f"{origin}: {name} must be positive")
     return scalars, tables
 
 

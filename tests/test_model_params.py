@@ -40,6 +40,10 @@ def test_write_then_read_is_exact(tmp_path):
     ("ramp_up 5e-6 0.4", "ramp_up 0 0.4"),
     ("amplifier 1.6e-6 1.6e-6", ""),
     ("td_fall 0.775e-6 0", "td_fell 0.775e-6 0"),
+    ("itun_a 570e-9", "itun_a 0"),
+    ("iconst_a 1e-6", "iconst_a -1e-6"),
+    ("compander 0.50 5.0", "compander 0.50 4.9"),
+    ("compander 0.001 0.01", "compander 0.001 0"),
 ])
 def test_garbled_text_is_refused(change):
     old, new = change
