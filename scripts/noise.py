@@ -19,6 +19,8 @@ import model_params  # noqa: E402
 BAND = (100.0, 8e3)
 FULL_SCALE_RMS = 4e-6 / (2 * math.sqrt(2))
 SWEEP = "dec 10 10 1e9"
+# the capacitor legs need only a tenth to once their inverse length, so the sweep is short
+CAPACITOR_SWEEP = "dec 10 1e4 1e6"
 BLOCKS = r"^\w\.x(window|compander|integrator|amplifier|comparator)\."
 ICONST_SOURCE = r"^\w\.xwindow\.xconst\."
 
@@ -143,17 +145,62 @@ def corner_frequency(frequency, gain):
     return frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction
 
 
-def sampled_variance(frequency, output_psd, low_gain, pole, low=BAND[1]):
-    """Input-referred variance that a comparison samples.
+def coherent_power(frequency, product, delay, low, high):
+    """Integral of product(f) cos(2 pi f delay) from low to high.
 
-    The output density at the node that the comparison reads is integrated from
-    the top of the audio band to ten times the node's slowest pole and referred
-    to the input through the gain below the band. The part below low is left to
-    the in-band terms, so it is not counted twice.
+    product is the sum over devices of the magnitudes that one device gives at
+    two events, taken as a power law between the sweep's points. The grid is
+    made fine enough that the cosine turns by at most 1/40 of a cycle a step.
     """
-    if pole <= 0 or low_gain <= 0:
-        raise NoiseError("pole and gain must be positive")
-    return band_power(frequency, output_psd, low, 10 * pole) / low_gain ** 2
+    frequency = np.asarray(frequency, float)
+    product = np.asarray(product, float)
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise NoiseError(f"band {low:.3g} to {high:.3g} Hz is outside the sweep "
+                         f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if np.any(product < 0):
+        raise NoiseError("a product of magnitudes is negative")
+    if delay == 0:
+        return band_power(frequency, product, low, high)
+    ratio = 1 + 1 / (40 * abs(delay) * high)
+    count = max(2000, int(math.ceil(math.log(high / low) / math.log(ratio))) + 1)
+    grid = np.geomspace(low, high, count)
+    floor = 1e-300
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(product, floor))))
+    values[values <= 2 * floor] = 0
+    integrand = values * np.cos(2 * math.pi * grid * delay)
+    return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)))
+
+
+def event_variances(frequency, products, events, limits, low=BAND[1]):
+    """Input-referred variance of the duty error that the comparisons sample, split by comparison.
+
+    events are (comparison, weight, time) within one period, weight being the
+    input current per ampere of itri error at that event (negative at the
+    crossings, where itri reading high moves the edge the other way).
+    products[(a, b)] is the sum over devices of the magnitudes that each device
+    gives at comparisons a and b, so a device that moves every itri copy, or
+    every threshold and ibias, by the same ratio adds coherently. Because the
+    weights times the levels sum to zero, its slow part cancels and only its
+    change between events counts, as the loop sees it. Each comparison's
+    density counts up to limits[comparison], and a pair up to the lower limit.
+    The total is shared among the comparisons in proportion to the variance
+    that each would give alone, so no share is negative.
+    """
+    total, alone = 0.0, {}
+    for first, weight_first, time_first in events:
+        for second, weight_second, time_second in events:
+            key = (first, second) if (first, second) in products else (second, first)
+            if key not in products:
+                raise NoiseError(f"no product of the {first} and {second} magnitudes")
+            high = min(limits[first], limits[second])
+            power = weight_first * weight_second * coherent_power(
+                frequency, products[key], time_first - time_second, low, high)
+            total += power
+            if first == second:
+                alone[first] = alone.get(first, 0.0) + power
+    if total < 0 or sum(alone.values()) <= 0:
+        raise NoiseError("sampled variance is not positive")
+    return {name: total * value / sum(alone.values()) for name, value in alone.items()}
 
 
 def sampled_density(variance, rate):
@@ -223,7 +270,7 @@ class Run:
         self.name, self.output, self.source = name, output, source
 
 
-def deck_control(runs, points, operating_point=False):
+def deck_control(runs, points, operating_point=False, sweep=SWEEP):
     """Control block: the noise runs at each point, with the capacitor current printed where asked."""
     lines = [".control", "set filetype=binary"]
     for point, params in points:
@@ -234,7 +281,7 @@ def deck_control(runs, points, operating_point=False):
             lines.append("op")
             lines.append(f"print i(vcapacitor) i(vsense) > {point}_op.txt")
         for run in runs:
-            lines.append(f"noise {run.output} {run.source} {SWEEP} 1")
+            lines.append(f"noise {run.output} {run.source} {sweep} 1")
             lines.append("setplot previous")
             lines.append(f"write {point}_{run.name}.raw")
             lines.append("setplot const")
@@ -300,7 +347,9 @@ def grouped_power(densities, pattern, exclude=None):
 
 # in-band groups of each comparison. the expander, the vref follower and the
 # references are left out in band, because a slow change in them moves every
-# itri copy, or every threshold and ibias, by the same ratio, which leaves the duty
+# itri copy, or every threshold and ibias, by the same ratio, which leaves the duty.
+# above the band the same devices are kept, and event_variances lets them cancel
+# only as far as they stay alike from one event to the next
 INBAND = {
     "crossing": {
         "amplifier": r"^\w\.xamplifier\.",
@@ -334,14 +383,14 @@ def estimate(folder, header, netlist, benches, scalars):
         raise NoiseError(f"window span {span:.3g} A and zero-input duty {duty:.3g} make no sense")
     turn = 1 / up + 1 / down
 
-    # comparisons
+    # comparisons, each read at its decision node
     comparisons = {
-        "crossing": ("v(xcomparator.compare, itri_diode)", "isig", 1.0, [1 / up, 1 / down]),
-        "top": ("v(xwindow.high)", "iprobe_high", duty, [turn]),
-        "bottom": ("v(xwindow.low)", "iprobe_low", 1 - duty, [turn]),
+        "crossing": ("v(xcomparator.decision)", "iprobe_out"),
+        "top": ("v(xwindow.resetq)", "iprobe_high"),
+        "bottom": ("v(xwindow.setq_b)", "iprobe_low"),
     }
-    terms, figures = {}, {}
-    for name, (output, source, weight, shifts) in comparisons.items():
+    terms, figures, magnitudes, limits = {}, {}, {}, {}
+    for name, (output, source) in comparisons.items():
         with open(os.path.join(benches, f"noise_{name}.cir")) as handle:
             template = handle.read()
         run = Run("node", output, source)
@@ -350,20 +399,41 @@ def estimate(folder, header, netlist, benches, scalars):
         if name == "crossing" and np.max(grouped_power(densities, POLY_RESISTOR)) <= 0:
             raise NoiseError("the kit's poly resistor in the output comparator makes no noise")
         to_input = (1 / gain) ** 2
+        weight = {"crossing": 1.0, "top": duty, "bottom": 1 - duty}[name]
         for term, pattern in INBAND[name].items():
             power = band_density(frequency, grouped_power(densities, pattern) * to_input)
             terms[term] = terms.get(term, 0.0) + weight ** 2 * power
-        low_gain = math.exp(np.interp(math.log(BAND[0]), np.log(frequency), np.log(gain)))
         pole = corner_frequency(frequency[frequency >= BAND[0]], gain[frequency >= BAND[0]])
-        variance = sampled_variance(frequency, grouped_power(densities, BLOCKS, ICONST_SOURCE), low_gain, pole)
-        sampled = sum(sampled_density(edge_gain(shift, 1.0, period, span) ** 2 * variance, 1 / period)
-                      for shift in shifts) * weight ** 2
-        label = "crossing" if name == "crossing" else f"reversal_{name}"
-        terms[label] = sampled
+        limits[name] = 10 * pole
+        magnitudes[name] = {device: density / gain for device, density in densities.items()
+                            if re.search(BLOCKS, device) and not re.search(ICONST_SOURCE, device)}
+        own = sum(value ** 2 for value in magnitudes[name].values())
         figures[f"{name}_pole_khz"] = pole / 1e3
-        figures[f"{name}_sampled_na"] = math.sqrt(variance) * 1e9
+        figures[f"{name}_sampled_na"] = math.sqrt(band_power(frequency, own, BAND[1], limits[name])) * 1e9
+
+    # one period at zero input, from the bottom reversal
+    rising = (scalars["ibias_a"] - bottom) / up
+    events = [
+        ("bottom", edge_gain(turn, 1 - duty, period, span), 0.0),
+        ("crossing", -edge_gain(1 / up, 1.0, period, span), rising),
+        ("top", edge_gain(turn, duty, period, span), span / up),
+        ("crossing", -edge_gain(1 / down, 1.0, period, span), span / up + (top - scalars["ibias_a"]) / down),
+    ]
+    products = {}
+    names = list(comparisons)
+    for k, first in enumerate(names):
+        for second in names[k:]:
+            common = set(magnitudes[first]) & set(magnitudes[second])
+            products[(first, second)] = sum(magnitudes[first][device] * magnitudes[second][device]
+                                            for device in common)
+    for name, variance in event_variances(frequency, products, events, limits).items():
+        label = "crossing" if name == "crossing" else f"reversal_{name}"
+        terms[label] = sampled_density(variance, 1 / period)
 
     # capacitor over both legs of each pulse
+    # every block device counts here: the pair and its follower loop, the slope mirror, the steering
+    # and dump devices, and the compander and references through vconst. the servo and the bench's
+    # own sources hold the frozen point only, so they are left out
     levels = [bottom, scalars["ibias_a"], top]
     points = []
     for slope_level, direction in ((1, "up"), (0, "down")):
@@ -373,7 +443,7 @@ def estimate(folder, header, netlist, benches, scalars):
         template = handle.read()
     run = Run("vtri", "v(vtri)", "iprobe_vtri")
     run_deck(folder, "capacitor", header, netlist, fixture, template, {},
-             deck_control([run], points, operating_point=True))
+             deck_control([run], points, operating_point=True, sweep=CAPACITOR_SWEEP))
     capacitor = 0.0
     for direction, slope in (("up", up), ("down", down)):
         currents, densities, capacitor_currents = [], [], []

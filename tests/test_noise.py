@@ -38,14 +38,94 @@ def test_white_density_over_band():
     assert noise.band_density(frequency, psd) == pytest.approx(4e-24, rel=1e-9)
 
 
-def test_one_pole_to_ten_times_its_pole():
+def test_coherent_power_of_flat_product():
     frequency = grid()
-    pole = 1e6
-    psd = 1e-24 / (1 + (frequency / pole) ** 2)
-    expected = 1e-24 * pole * (math.atan(10) - math.atan(8e3 / pole))
-    gain = 2e5
-    output = psd * gain ** 2
-    assert noise.sampled_variance(frequency, output, gain, pole) == pytest.approx(expected, rel=0.01)
+    product = np.full_like(frequency, 3e-24)
+    delay = 2.5e-6
+    expected = 3e-24 * (math.sin(2 * math.pi * 1e6 * delay) - math.sin(2 * math.pi * 8e3 * delay)) / (2 * math.pi * delay)
+    assert noise.coherent_power(frequency, product, delay, 8e3, 1e6) == pytest.approx(expected, rel=1e-3)
+    assert noise.coherent_power(frequency, product, -delay, 8e3, 1e6) == pytest.approx(expected, rel=1e-3)
+    assert noise.coherent_power(frequency, product, 0.0, 8e3, 1e6) == pytest.approx(3e-24 * 992e3, rel=1e-9)
+
+
+def test_coherent_power_of_one_pole():
+    frequency = grid()
+    pole, delay = 2e5, 1e-6
+    product = 1e-24 / (1 + (frequency / pole) ** 2)
+    fine = np.linspace(8e3, 1e7, 2_000_001)
+    expected = np.trapezoid(1e-24 / (1 + (fine / pole) ** 2) * np.cos(2 * math.pi * fine * delay), fine)
+    assert noise.coherent_power(frequency, product, delay, 8e3, 1e7) == pytest.approx(expected, rel=0.01)
+
+
+def test_coherent_power_rejects_bad_input():
+    frequency = grid()
+    with pytest.raises(noise.NoiseError):
+        noise.coherent_power(frequency, np.ones(81), 1e-6, 1e3, 1e10)
+    with pytest.raises(noise.NoiseError):
+        noise.coherent_power(frequency, -np.ones(81), 1e-6, 1e4, 1e6)
+
+
+def events_of_one_period(period=10e-6, duty=0.5):
+    slope = 0.8
+    span = slope * period / 2
+    turn = 2 / slope
+    return [
+        ("bottom", noise.edge_gain(turn, 1 - duty, period, span), 0.0),
+        ("crossing", -noise.edge_gain(1 / slope, 1.0, period, span), period / 4),
+        ("top", noise.edge_gain(turn, duty, period, span), period / 2),
+        ("crossing", -noise.edge_gain(1 / slope, 1.0, period, span), 3 * period / 4),
+    ]
+
+
+def products_of(magnitudes):
+    names = ["crossing", "top", "bottom"]
+    return {(first, second): magnitudes[first] * magnitudes[second]
+            for k, first in enumerate(names) for second in names[k:]}
+
+
+def test_one_comparison_alone_is_its_own_variance():
+    frequency = grid()
+    zero = np.zeros(81)
+    density = np.full(81, 2e-12)
+    limits = {"crossing": 1e7, "top": 1e7, "bottom": 1e7}
+    terms = noise.event_variances(frequency, products_of({"crossing": zero, "top": density, "bottom": zero}),
+                                  events_of_one_period(), limits)
+    assert terms["top"] == pytest.approx(0.5 ** 2 * 4e-24 * (1e7 - 8e3), rel=1e-6)
+    assert terms["crossing"] == 0 and terms["bottom"] == 0
+
+
+def test_common_ratio_cancels_below_the_carrier():
+    frequency = grid()
+    shape = 1e-12 * np.sqrt(1e3 / frequency)
+    levels = {"bottom": 0.5e-6, "crossing": 2.5e-6, "top": 4.5e-6}
+    limits = {"crossing": 2e4, "top": 2e4, "bottom": 2e4}
+    common = noise.event_variances(frequency, products_of({name: level / 1e-6 * shape for name, level in levels.items()}),
+                                   events_of_one_period(), limits)
+    alone = sum(noise.event_variances(
+        frequency, products_of({other: (level / 1e-6 * shape if other == name else np.zeros(81))
+                                for other, level in levels.items()}),
+        events_of_one_period(), limits)[name] for name in levels)
+    assert 0 <= sum(common.values()) < 0.05 * alone
+
+
+def test_common_noise_at_high_frequency_adds_as_if_independent():
+    frequency = grid()
+    density = np.full(81, 1e-12)
+    magnitudes = {"bottom": density, "crossing": density, "top": density}
+    limits = {"crossing": 1e8, "top": 1e8, "bottom": 1e8}
+    events = events_of_one_period()
+    common = sum(noise.event_variances(frequency, products_of(magnitudes), events, limits, low=1e7).values())
+    independent = sum(weight ** 2 for _, weight, _ in events) * 1e-24 * (1e8 - 1e7)
+    assert common == pytest.approx(independent, rel=0.02)
+
+
+def test_missing_product_fails():
+    frequency = grid()
+    products = products_of({"crossing": np.ones(81), "top": np.ones(81), "bottom": np.ones(81)})
+    del products[("crossing", "top")]
+    with pytest.raises(noise.NoiseError):
+        noise.event_variances(frequency, products, events_of_one_period(),
+                              {"crossing": 1e6, "top": 1e6, "bottom": 1e6})
 
 
 def test_one_over_f_over_band():
