@@ -2,7 +2,7 @@
 
 linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the whole triangle of 0.5 to 4.5 uA needs only about 80 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
 
-The whole modulator is built at transistor level, and the integrator core is drawn and extracted. The real-number model and the datasheet are not built yet, and signoff/pending lists them. Every row that the transistors alone can show is met.
+The whole modulator is built at transistor level, the integrator core is drawn and extracted, and a real-number SystemVerilog model of the whole modulator is fitted from block runs at each corner. The datasheet is not written yet, and signoff/pending lists it. The design has no synthesised logic (the slope latch and the output stage are transistors in their blocks), so it has no OpenROAD flow and no logic fault.
 
 The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 29994 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 797 fF in all, 170 fF of it on vtri (160 fF of that to vss) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
@@ -29,6 +29,12 @@ The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script th
 | pdm_modulator | cells/pdm_modulator.spice | top level, with estimated wire loads on the nets between the blocks |
 
 The ports, currents and budgets follow the architecture document, PDM modulator architecture. A positive current into iin raises the duty. The output pdm drives a kit buffer (sg13g2_buf_4).
+
+## Model
+
+model/pdm_modulator.sv models the whole modulator with real-valued currents and the ports of pdm_modulator, for Icarus Verilog. Its state is the compressed voltage of the integrator capacitor. Each ramp is played back from the closed-loop integrator trace, finely sampled after each reversal, and the measured compander transfer turns it into itri_out. The window thresholds with td_high and td_low, the over-range return, the slope latch with its reset-dominant power-up, the input amplifier's transfer and the output comparison with td_rise and td_fall at five input levels complete it. doc/model.rst describes the model, its parameter file, its run driver and its self-checking bench.
+
+The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one command bench. At its corner it runs the block benches that the model reads (compander, integrator, window, output comparator, amplifier) through the corner's models and the same netlists as every other bench, and scripts/model_fit.py writes the parameter file into the run folder. It then runs the model in Icarus, a 1 kHz tone at 3.2 uApp over ten tone periods and three static inputs (-1.6, 0 and +1.6 uA), and one whole-modulator transistor run from a preset start that steps the input through 0, -1.6 and +1.6 uA. It prints the model's THD (the per-period fit of scripts/pwm.py) with h2, h3 and h5, the magnitude of the difference between the model's and the transistors' duty-versus-input gain, the zero-input duty and carrier of both, and the dynamic range from scripts/noise.py. ngspice has no periodic noise analysis, so the dynamic range is an estimate from .noise at frozen operating points (design note on the noise estimate). No parameter file is committed except tests/cases/model_tt.params, which was recorded at tt for the self-checking bench and says so.
 
 ## Results
 
@@ -88,24 +94,29 @@ The first two plots come from the signoff run of signoff/pdm.toml above, at tt, 
 
 ## Use
 
-signoff is a tool that this project needs: it runs the benches at every corner and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that signoff/pending lists. The project also needs ngspice 45, the IHP SG13G2 0.3.0 kit under $PDK_ROOT, make, and Python 3 with NumPy and pytest. `make plots` needs Matplotlib as well.
+signoff is a tool that this project needs: it runs the benches at every corner and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that signoff/pending lists. The project also needs ngspice 45, the IHP SG13G2 0.3.0 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), KLayout, make, and Python 3 with NumPy and pytest. `make plots` needs Matplotlib as well.
 
 ```
 make sim     # the main job: the zero-input bench at tt, with carrier, duty and supply current
-make test    # the measurement scripts' tests, the layout rule scripts, signoff run on each configuration, then signoff/pending
+make test    # the scripts' and the model's tests, the layout rule scripts, signoff run on each configuration, then signoff/pending
 ```
+
+`make model` runs the model's self-checking bench on the recorded tt parameter file; `make test` runs it too, among the tests in tests/.
 
 `make crossings` runs the block benches, zero and steps at the crossings of the ranges (benches/crossings.toml), outside CI. `make rules` measures LU.b and the wide-metal spacing rules on the drawn core with scripts/layout_rules.py. Both layout steps need KLayout and the KLAYOUT_PATH of the kit, which the Makefile sets from $PDK_ROOT.
 
-.ci/run installs what the tests use and runs `make test`.
+.ci/run installs what the tests use and runs `make sim`, then `make test`.
+
+Three faults are planted by signoff's fault check, each a patch in tests/faults that is applied to a copy of the project. ibias_six_units (the quiescent bias drawn with six units) must fail the duty_zero row, and itri_out_wire_25p (the top level's wire load on itri_out typed as 25p) must fail the model_gain row, both in signoff/pdm.toml. integrating_cap_drawn_short (every capacitor unit drawn at half its area) must fail LVS in signoff/integrator.toml, where it is caught most cheaply.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top level |
-| benches | ngspice decks of the whole modulator (zero, steps, tone, startup) and of each block, and the loop-gain benches |
-| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period), loop_gain.py (phase margin over a sweep of operating points), layout_rules.py (LU.b and wide-metal spacing), plots.py |
+| benches | ngspice decks of the whole modulator (zero, steps, tone, startup) and of each block, the loop-gain benches, the model bench's transistor run (model_steps.cir) and the noise decks |
+| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), noise.py (the noise estimate), layout_rules.py (LU.b and wide-metal spacing), plots.py |
+| model | pdm_modulator.sv, the real-number model, with its run driver and its self-checking bench |
 | layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture (doc/plots/integrator_layout.png) |
 | signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |
 | tests | tests of the measurement scripts, their input cases, and the planted faults |
