@@ -7,10 +7,13 @@ and 13 from the second review of the plan. Their figures are the reviews' own
 calculations, not simulations, and the severities are the ones the reviews
 gave. Rows 14 to 20 are failures that were found in simulation. Their figures
 come from the schematic, and each names the bench and corner that produced it.
-Rows 21 to 27 are the findings of the review of the first cut. "The third
-whole run" is a signoff run of signoff/pdm.toml with the extracted integrator
-core and the other blocks on the schematic, on the revision that this table
-describes. "The second whole run" is the same kind of run on the revision
+Rows 21 to 27 are the findings of the review of the first cut, rows 28 to 33
+those of the review of the drawn core, and rows 34 to 38 those of the review
+of the plan for the model. "The fourth whole run" is the signoff run of
+signoff/pdm.toml that .ci/run made on a clean clone of the revision that this
+table describes, with the extracted integrator core, the other blocks on the
+schematic and the real-number model. "The third whole run" is the same kind
+of run on the revision before the model. "The second whole run" is the same kind of run on the revision
 before the changes of this revision to the window comparator, the amplifier,
 the output comparator, the integrator and the compander.
 "The first whole run" is a signoff run of signoff/pdm.toml on the schematic
@@ -181,9 +184,13 @@ run and printed at every corner, but it gates nothing until it is met.
      - C is about 20 pF, which brings the estimate to 67 to 70 dB. The term
        is in the noise budget and is to enter the model's noise from the
        .noise current density on vtri.
-     - model bench (dr_db, stretch row dynamic_range). The model bench is not
-       built yet, so there is no noise figure and dynamic_range stands in
-       signoff/pending.
+     - model bench (dr_db, stretch row dynamic_range). In the fourth whole
+       run the estimate is 46.7 dB at every corner, with the capacitor term
+       at 10.6 pA/rtHz at tt (2.1% of the in-band power). The wideband noise
+       that the top reversal and the output crossing sample is larger
+       (55.7 and 44.8 pA/rtHz at tt), so the stretch row is not met and
+       signoff/pending keeps it with its figure (design note on the noise
+       estimate).
    * - 11
      - plan review
      - Supply current. The expander's own branch (2.5 uA) and the crowbar
@@ -213,17 +220,19 @@ run and printed at every corner, but it gates nothing until it is met.
      - The model leaves out delays that vary with the input, so the model's
        THD row could pass at corners where the circuit fails.
      - serious
-     - Not built yet. The output_comparator bench measures td_rise and
-       td_fall at five levels of iin_copy (0.775 to 3.975 uA, which are inputs
-       of -1.6 to +1.6 uA) at every corner and prints each of them and their
-       spread (skew_span_ns). The amplifier bench prints the gain and the
-       worst deviation from a straight line over six inputs. The model is to
-       take td_rise, td_fall and the amplifier's transfer at each of these
-       inputs and corners and interpolate between them, and it stands in
-       signoff/pending with this rule.
-     - output_comparator and amplifier benches at every corner. Rows thd,
-       model_gain, dynamic_range and thd_low stay in signoff/pending until
-       the model exists.
+     - The model takes td_rise and td_fall as tables over the five levels of
+       iin_copy that the output_comparator bench measures (0.775 to 3.975 uA,
+       inputs of -1.6 to +1.6 uA) and the amplifier's transfer as a table
+       over its five static inputs, each fitted at the corner inside the
+       model bench, and interpolates between them. Each ramp is played back
+       from the closed-loop integrator trace, in 10 ns steps over the first
+       microsecond after each slope edge.
+     - model bench at every corner, rows thd and model_gain. In the fourth
+       whole run the model's THD is 1.13, 0.58 and 0.69% (ss_cold, tt,
+       ff_hot) and its gain is 2.10, 2.37 and 3.36% from the transistors'.
+       At tt the tone bench gives 0.80% on transistors, 0.21 pp above the
+       model, with h2, h3 and h5 of 0.164, 0.193 and 0.160% of duty against
+       the model's 0.127, 0.131 and 0.111%.
    * - 14
      - simulation
      - Drain-voltage sensitivity of the weak-inversion pairs. In DC runs of a
@@ -411,3 +420,117 @@ run and printed at every corner, but it gates nothing until it is met.
        one-square rppd strip that joins the two pins, with that reason
        beside it.
      - amplifier and amplifier_loop benches.
+   * - 28
+     - review of the drawn core (D1)
+     - signoff starts the runs in the order of the rows. The 33 zero runs
+       went first and the millisecond tone started 392 s into the check,
+       which took 966 s and left no room for the model bench.
+     - serious
+     - The locked limits list the rows of the longest benches first (tone,
+       the model's rows, steps, startup, then zero and the loops), and the
+       project keeps an equal copy. The model bench's rows stand second.
+     - the lock check. The fourth whole run took 22 min 37 s for all of
+       .ci/run on 8 cores, with 878 s for the rows of signoff/pdm.toml and
+       194 s for its faults.
+   * - 29
+     - review of the drawn core (D2)
+     - The ramp bow is corrected at the wrong depth: the lag capacitor xcvb
+       in the compander moves a 2 mV step of pbias into the start of each
+       ramp, where it offsets the integrator's own odd bow.
+     - minor now
+     - Carried past the specification. The model fits the ramps as the
+       closed-loop trace gives them, so the correction is in the model too.
+     - ramp_bow_up, ramp_bow_down and tone_thd_target rows, and the model
+       bench's THD at every corner.
+   * - 30
+     - review of the drawn core (D3)
+     - xmcb in the integrator was 0.35 um wide partly so that the
+       follower_loop bench found its operating point.
+     - minor
+     - The follower_loop bench sets nodesets on vcas, s, cmp and g4 of the
+       integrator, and xmcb's comment gives only its circuit reason (the
+       drop that sets the pair's drain voltage). Its width is unchanged.
+     - follower_margin row: 60.7, 57.3 and 57.0 degrees (ss_cold, tt,
+       ff_hot) in the fourth whole run.
+   * - 31
+     - review of the drawn core (D4)
+     - The capacitor drawn short was planted in both configurations.
+     - minor
+     - It is planted once, in signoff/integrator.toml, where LVS catches it
+       without a simulation.
+     - faults check of signoff/integrator.toml.
+   * - 32
+     - review of the drawn core (D5)
+     - The datasheet has no bias-current tolerance, no supply or
+       temperature curves, no input compliance and no slow supply ramp.
+     - serious for the datasheet
+     - Not written yet. The datasheet stands in signoff/pending.
+     - the datasheet, not written yet.
+   * - 33
+     - review of the drawn core (D6)
+     - ``make sim`` failed on a fresh clone, because the drawn core's GDS
+       was not built by it, and CI never ran it.
+     - serious
+     - The sim target depends on the GDS, and .ci/run runs ``make sim``
+       before ``make test``.
+     - .ci/run, whose log of the fourth whole run shows the layout built
+       and the zero bench run by ``make sim``.
+   * - 34
+     - review of the model plan (M1)
+     - The model bench as first planned took 6 to 6.5 minutes a corner,
+       and its fault reruns it at every corner.
+     - serious
+     - The model bench runs only the block benches that the model reads,
+       the integrator trace stopped at 100 us, one transistor run of 95 us
+       from a preset start that steps 0, -1.6 and +1.6 uA, and the noise
+       estimate in about 30 s.
+     - In the fourth whole run the model bench took 192, 203 and 205 s at
+       ss_cold, tt and ff_hot, and 171, 191 and 191 s under its fault.
+   * - 35
+     - review of the model plan (M2)
+     - A fault in a cell is fitted again by the model's own block benches,
+       so model_gain could never fail.
+     - serious
+     - The fault itri_out_wire_25p types the top level's wire load on
+       itri_out as 25p. The block benches never see the top level, so the
+       model keeps its gain while the lagged triangle drops the pulses at
+       -1.6 uA on transistors (design note on the lost pulses under the
+       fault).
+     - faults check: model_gain fails at every corner under the fault, 18.5
+       to 20.6%.
+   * - 36
+     - review of the model plan (M3)
+     - An Icarus self-check in ``make test`` would have no fitted parameters
+       in a clean clone.
+     - serious
+     - tests/cases/model_tt.params is a parameter file recorded at tt and
+       says so. The self-checking bench ramps the biases from zero, leaves
+       the latch unknown, fails on an unknown output after 60 us, and checks
+       the carrier, the zero-input duty and the sense of the gain. A garbled
+       and a missing file each fail.
+     - tests/test_model.py in ``make test``.
+   * - 37
+     - review of the model plan (M4)
+     - The tone's THD comes from the ramps near the reversals, so a model
+       fitted from mid-window bows and one delay would land near 0.1 to
+       0.3%.
+     - serious
+     - Each ramp is played back from the closed-loop integrator trace over
+       the whole half period, in 10 ns steps for the first microsecond
+       after each slope edge and about 50 ns after.
+     - model bench at tt in the fourth whole run: THD 0.58% against the
+       tone bench's 0.80%, 0.21 pp apart, with h2, h3 and h5 each 0.04 to
+       0.06 pp of duty below the transistors'.
+   * - 38
+     - review of the model plan (M5)
+     - The noise estimate read .noise in band only, missed the wideband
+       noise that each comparison samples, took the capacitor term over one
+       leg and counted iconst twice.
+     - serious (stretch row)
+     - scripts/noise.py integrates each comparison's noise at its decision
+       node to ten times its slowest pole, takes one sample an edge and
+       refers it into the band, takes the capacitor term over both legs,
+       counts iconst once in the capacitor term, and lists the terms
+       largest first.
+     - model bench dr_db, 46.7 dB at every corner in the fourth whole run
+       (design note on the noise estimate).

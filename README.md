@@ -38,7 +38,7 @@ The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one com
 
 ## Results
 
-The figures come from one `signoff run signoff/pdm.toml` on this revision, with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
+The figures come from one `signoff run signoff/pdm.toml` on this revision, the one that .ci/run made on a clean clone, with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. The rows whose bench is model come from the real-number model in Icarus, fitted from block runs at the same corner in the same run. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
@@ -53,8 +53,24 @@ The figures come from one `signoff run signoff/pdm.toml` on this revision, with 
 | startup | at most 100 us | 41.1 | 32.3 | 26.0 | startup | met |
 | amplifier_margin | at least 45 degrees | 63.9 | 65.3 | 62.7 | amplifier_loop | met |
 | follower_margin | at least 45 degrees | 60.7 | 57.3 | 57.0 | follower_loop | met |
-| thd, model_gain | at most 3%, at most 10% | | | | model, not built | pending |
-| dynamic_range, thd_low (stretch) | at least 70 dB, at most 1% | | | | model, not built | not measured |
+| thd | at most 3% | 1.13 | 0.58 | 0.69 | model | met |
+| model_gain | at most 10% | 2.10 | 2.37 | 3.36 | model against transistors | met |
+| thd_low (stretch) | at most 1% | 1.13 | 0.58 | 0.69 | model | met at tt and ff_hot, not at ss_cold |
+| dynamic_range (stretch) | at least 70 dB | 46.7 | 46.7 | 46.7 | model, noise estimate | not met |
+
+The model bench prints, beside its rows, the model's and the transistors' figures at the same corner. The model's THD comes from ten periods of the 1 kHz tone at 3.2 uApp, the tone bench's from one period on transistors, both by the per-period fit of scripts/pwm.py. Harmonics are in percent of duty.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| zero-input duty, model / transistors (%) | 50.28 / 51.13 | 49.50 / 49.92 | 48.38 / 48.56 |
+| carrier, model / transistors (kHz) | 79.6 / 79.4 | 96.6 / 96.5 | 111.3 / 110.8 |
+| duty at -1.6 uA, model / transistors (%) | 10.70 / 10.55 | 11.57 / 11.00 | 11.85 / 10.70 |
+| duty at +1.6 uA, model / transistors (%) | 90.10 / 91.66 | 87.72 / 89.00 | 85.65 / 87.07 |
+| gain, model / transistors (%/uA) | 24.81 / 25.35 | 23.80 / 24.37 | 23.06 / 23.87 |
+| h2, h3, h5 of the model (%) | 0.181, 0.290, 0.157 | 0.127, 0.131, 0.111 | 0.227, 0.042, 0.096 |
+| h2, h3, h5 of the tone bench (%) | | 0.164, 0.193, 0.160 | |
+
+At tt the model's THD (0.58%) is 0.21 pp below the tone bench's (0.80%), within the 0.3 pp that the model is held to, and each of its harmonics is 0.03 to 0.06 pp below the transistors'. The transistors' duty at ±1.6 uA comes from the model bench's preset-start run, which steps the input, so it differs slightly from the steps bench's. The dynamic range is an estimate from .noise at frozen operating points, because ngspice has no periodic noise analysis. Its largest terms are the wideband noise that the top reversal and the output crossing sample (design note on the noise estimate). The model bench took 192, 203 and 205 s at ss_cold, tt and ff_hot in that run, on one thread each with the other runs beside it.
 
 The project's own rows hold the block benches and the whole modulator to the budgets of the plan.
 

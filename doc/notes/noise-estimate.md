@@ -39,7 +39,7 @@ These figures are an estimate from the development noise bench at tt (a command 
 | sampled noise alone, bottom reversal | 5.6 nA rms |
 | capacitor noise current at mid window, rising and falling | 1.32 and 1.23 pA/rtHz |
 
-The dynamic range is far below the 70 dB of the specification's stretch row. The main term is the wideband noise that the top reversal samples. In its spectra the largest single device is the window's threshold source (xthmax), whose white noise is integrated up to 34 MHz. The vref follower (xmvb, xmfl, xmflb, xmr, xmf, xmfx) and the references (xpdiode, xref, xpgen) follow. Their noise lies mostly between 100 kHz and a few megahertz, so it changes from one event to the next and the loop does not cancel it. Below about 100 kHz the coherent sum removes most of their contribution. The same devices make most of the crossing term. The capacitor noise current is about five times the shot noise of the capacitor current. About half of its power in the spectra comes from the references and the vref follower, which reach vtri through vconst, and most of the rest from the slope mirror and its diodes.
+The model bench of the whole signoff run on the revision that carries this note gives the same terms at tt, and 46.73 dB at ss_cold and 46.72 dB at ff_hot. The dynamic range is far below the 70 dB of the specification's stretch row. The main term is the wideband noise that the top reversal samples. In its spectra the largest single device is the window's threshold source (xthmax), whose white noise is integrated up to 34 MHz. The vref follower (xmvb, xmfl, xmflb, xmr, xmf, xmfx) and the references (xpdiode, xref, xpgen) follow. Their noise lies mostly between 100 kHz and a few megahertz, so it changes from one event to the next and the loop does not cancel it. Below about 100 kHz the coherent sum removes most of their contribution. The same devices make most of the crossing term. The capacitor noise current is about five times the shot noise of the capacitor current. About half of its power in the spectra comes from the references and the vref follower, which reach vtri through vconst, and most of the rest from the slope mirror and its diodes.
 
 ## Limits of the estimate
 
