@@ -19,7 +19,6 @@ import model_sim
 import pwm
 
 ROOT = os.getcwd()
-STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # static inputs of the gain, and the transistor run's segments
 INPUTS_A = (-1.6e-6, 0.0, 1.6e-6)
@@ -36,6 +35,7 @@ SETTLE_S = 3e-6
 SEGMENT_S = SETTLE_S + 28e-6
 FIRST_SETTLE_S = 5e-6
 
+
 class BenchError(Exception):
     pass
 
@@ -49,7 +49,7 @@ def transistor_steps(folder, header, netlist):
         "whole modulator from a preset start, input stepped for the model's gain",
         f".include {header}",
         f".include {netlist}",
-        f".include {os.path.join(os.environ['PDK_ROOT'], STDCELL)}",
+        f".include {os.path.join(os.environ['PDK_ROOT'], model_fit.STDCELLS)}",
         f".include {os.path.join(ROOT, 'cells/pdm_modulator.spice')}",
         ".param input_dc=0 tone_amplitude=0 preset=1",
         f".param t_first={first:.6g} t_second={second:.6g} t_stop={stop:.6g}",
@@ -63,10 +63,10 @@ def transistor_steps(folder, header, netlist):
     with open(deck, "w") as handle:
         handle.write(text)
     loop_gain.run_ngspice(folder, deck, "model_steps.log")
-    time, (pdm, slope) = pwm.read_wrdata(os.path.join(folder, "model_steps.txt"), 2)
+    time_s, (pdm, slope) = pwm.read_wrdata(os.path.join(folder, "model_steps.txt"), 2)
     windows = {0.0: (FIRST_SETTLE_S, first), INPUTS_A[0]: (first + SETTLE_S, second),
                INPUTS_A[2]: (second + SETTLE_S, stop)}
-    return {level: pwm.segment_duty(time, pdm, *span, marks=slope) for level, span in windows.items()}
+    return {level: pwm.segment_duty(time_s, pdm, *span, marks=slope) for level, span in windows.items()}
 
 
 def model_runs(folder, params):

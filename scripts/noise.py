@@ -14,6 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_gain  # noqa: E402
 import model_params  # noqa: E402
 
 BAND = (100.0, 8e3)
@@ -302,16 +303,12 @@ def run_deck(folder, name, header, netlist, fixture, template, params, control):
         if params:
             handle.write(".param " + " ".join(f"{key}={value}" for key, value in params.items()) + "\n")
         handle.write(control)
-    log_path = os.path.join(folder, f"noise_{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=300)
-    if result.returncode != 0:
-        raise NoiseError(f"ngspice failed on {deck}, see {log_path}")
-    with open(log_path) as log:
-        text = log.read()
-    if re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses: |singular matrix|KLU", text, re.M | re.I):
-        raise NoiseError(f"ngspice reported an error on {deck}, see {log_path}")
+    try:
+        text = loop_gain.run_ngspice(folder, deck, f"noise_{name}.log", timeout=300)
+    except loop_gain.LoopError as error:
+        raise NoiseError(str(error))
+    if re.search(r"^\s*Error|singular matrix|KLU", text, re.M | re.I):
+        raise NoiseError(f"ngspice reported an error on {deck}, see noise_{name}.log")
 
 
 def read_op(path):
