@@ -5,6 +5,7 @@ CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: sim test unit model layout rules signoff pending plots crossings clean
+.PHONY: datasheet sweeps bias source supply temperature transfer
 
 sim: $(GDS)
 	signoff sim signoff/pdm.toml zero --corner tt --samples 0
@@ -46,6 +47,31 @@ plots: $(GDS)
 crossings: $(GDS)
 	signoff sim benches/crossings.toml compander integrator window output_comparator amplifier zero steps \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# datasheet sweeps, outside CI; each writes its run folder under build/datasheet
+DATASHEET := build/datasheet
+RUN ?= build/signoff/pdm
+CORNERS := ss_cold,tt,ff_hot
+JOBS ?= 4
+SWEEP = signoff sim benches/datasheet.toml $(1) --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET)/$(2)
+
+sweeps: bias source supply temperature transfer
+
+bias: $(GDS)
+	$(call SWEEP,zero,iref) --at iref_scale=0.9,1.1
+	$(call SWEEP,zero,itun) --at itun_scale=0.9,0.95,1.05,1.1
+
+source: $(GDS)
+	$(call SWEEP,zero,source) --at rsource=1e12,1e8,3e7,1.5e7,1e7,3e6
+
+supply: $(GDS)
+	$(call SWEEP,zero,supply) --at vdd=1.0,1.08,1.16,1.24,1.32
+
+temperature: $(GDS)
+	$(call SWEEP,zero,temperature) --at temp=0,17.5,35,52.5,70
+
+transfer: $(GDS)
+	$(call SWEEP,zero,transfer) --at input_dc=-2e-6,-1.6e-6,-1.2e-6,-0.8e-6,-0.4e-6,0.4e-6,0.8e-6,1.2e-6,1.6e-6,2e-6
 
 clean:
 	rm -rf build
