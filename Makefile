@@ -48,30 +48,42 @@ crossings: $(GDS)
 	signoff sim benches/crossings.toml compander integrator window output_comparator amplifier zero steps \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
-# datasheet sweeps, outside CI; each writes its run folder under build/datasheet
+# datasheet sweeps, outside CI; each writes its run folders under build/datasheet
 DATASHEET := build/datasheet
 RUN ?= build/signoff/pdm
 CORNERS := ss_cold,tt,ff_hot
 JOBS ?= 4
-SWEEP = signoff sim benches/datasheet.toml $(1) --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET)/$(2)
+IREF := iref_scale=0.9,1.1
+ITUN := itun_scale=0.9,0.95,1.05,1.1
+SOURCE := rsource=1e12,1e8,3e7,1.5e7,1e7,3e6
+SOURCE_LEAST := rsource=2e7
+SUPPLY := vdd=1.0,1.08,1.16,1.24,1.32
+TEMPERATURE := temp=0,17.5,35,52.5,70
+TRANSFER := input_dc=-2e-6,-1.6e-6,-1.2e-6,-0.8e-6,-0.4e-6,0.4e-6,0.8e-6,1.2e-6,1.6e-6,2e-6
+
+# a sweep leaves the specification's ranges on purpose, so signoff sim's verdict on the rows
+# is printed and not acted on; scripts/datasheet.py fails on a run that printed no figures
+SWEEP = signoff sim benches/datasheet.toml $(1) --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET)/$(2) --at $(3) \
+	|| echo "signoff sim $(1) --at $(3): rows outside their limits or failed runs, see $(DATASHEET)/$(2)"
 
 sweeps: bias source supply temperature transfer
 
 bias: $(GDS)
-	$(call SWEEP,zero,iref) --at iref_scale=0.9,1.1
-	$(call SWEEP,zero,itun) --at itun_scale=0.9,0.95,1.05,1.1
+	$(call SWEEP,zero,iref,$(IREF))
+	$(call SWEEP,zero,itun,$(ITUN))
 
 source: $(GDS)
-	$(call SWEEP,zero,source) --at rsource=1e12,1e8,3e7,1.5e7,1e7,3e6
+	$(call SWEEP,zero,source,$(SOURCE))
+	$(call SWEEP,zero steps,source_least,$(SOURCE_LEAST))
 
 supply: $(GDS)
-	$(call SWEEP,zero,supply) --at vdd=1.0,1.08,1.16,1.24,1.32
+	$(call SWEEP,zero,supply,$(SUPPLY))
 
 temperature: $(GDS)
-	$(call SWEEP,zero,temperature) --at temp=0,17.5,35,52.5,70
+	$(call SWEEP,zero,temperature,$(TEMPERATURE))
 
 transfer: $(GDS)
-	$(call SWEEP,zero,transfer) --at input_dc=-2e-6,-1.6e-6,-1.2e-6,-0.8e-6,-0.4e-6,0.4e-6,0.8e-6,1.2e-6,1.6e-6,2e-6
+	$(call SWEEP,zero,transfer,$(TRANSFER))
 
 clean:
 	rm -rf build
