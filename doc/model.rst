@@ -116,6 +116,68 @@ holds.
    * - duty at +0.8 uA
      - above the duty at zero input
 
+Datasheet sweeps
+----------------
+
+``scripts/model_sweep.py`` runs the model at ss_cold, tt and ff_hot from the
+parameter files that the model bench wrote into a signoff run folder
+(``spec/model/CORNER/model.params``). It stops with an error before the first
+run when any of the three files is missing. For every corner it writes three
+CSV files into ``build/datasheet/model/CORNER`` and keeps the trace and log of
+each run under ``runs`` beside them, and it prints the figures as tables. At
+most two Icarus processes run at once. ::
+
+   make model_sweeps RUN=build/signoff/pdm
+
+The tone and static runs are those of the model bench. A tone run starts from
+the preset state, and its THD, h2, h3 and h5 come from the per-period fit over
+ten periods of 1 kHz from 100 us, so the run at 3.2 uApp gives the bench's thd
+exactly. A static run lasts 100 us, and its duty is the segment duty over the
+whole periods from 30 us.
+
+.. list-table:: Files of each corner
+   :header-rows: 1
+
+   * - File
+     - Rows
+     - Columns
+   * - ``thd.csv``
+     - 1 kHz tone at 0.2, 0.4, 0.8, 1.6, 2.4, 3.2, 3.6 and 4.0 uApp
+     - amplitude_uapp, thd_pct, h2_pct, h3_pct, h5_pct, fundamental_pct,
+       mean_pct (percent of duty), missing_pulses, extra_pulses
+   * - ``spectrum.csv``
+     - pdm of the 3.2 uApp tone run, 0 to 500 kHz in steps of 50 Hz
+     - frequency_hz, amplitude_v, level_db (relative to the tone)
+   * - ``duty.csv``
+     - static input from -2.0 to +2.0 uA in steps of 0.2 uA
+     - input_ua, duty_pct, pdm
+
+The per-period fit assumes one pulse in every carrier period of the window.
+missing_pulses counts the periods without a pulse (a gap of k periods between
+pulse centres counts k - 1), and extra_pulses counts the pulses that follow
+the one before by less than half a period. A row in which either is above zero
+is not a valid THD figure. A static run in which pdm never leaves its level
+has no segment duty, so duty_pct is left empty and pdm reads ``held low`` or
+``held high``. Note that pdm stays low from power-up while iin_copy stays
+above the top of the triangle, so an input beyond the top of the window also
+reads ``held low``.
+
+The spectrum is that of the pulse train itself over the ten tone periods of
+the fit. It is computed from the edge times as the sum of the transforms of
+the rectangular pulses, so nothing is resampled and nothing aliases. The
+minimum 4-term Blackman-Harris window is applied in closed form, because the
+carrier and its sidebands do not fall on the 100 Hz bins of the record, and
+the window holds their leakage 92 dB below them. Every component therefore
+spans ±400 Hz, and the rows next to zero frequency hold the main lobe of the
+mean. amplitude_v is the amplitude of the sinusoid (the mean at zero
+frequency), and levels below -200 dB are written as -200 dB.
+
+The printed summary of the spectrum gives the tone's amplitude, the largest
+harmonic of the tone below 20 kHz, the largest component from 20 kHz up to
+500 Hz below the carrier, and the carrier, found as the largest component
+within 500 Hz of the inverse median pulse spacing. With the parameter files
+of one signoff run the whole target took about 150 s.
+
 Commands
 --------
 

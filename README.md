@@ -32,7 +32,7 @@ The ports, currents and budgets follow the architecture document, PDM modulator 
 
 ## Model
 
-model/pdm_modulator.sv models the whole modulator with real-valued currents and the ports of pdm_modulator, for Icarus Verilog. Its state is the compressed voltage of the integrator capacitor. Each ramp is played back from the closed-loop integrator trace, finely sampled after each reversal, and the measured compander transfer turns it into itri_out. The window thresholds with td_high and td_low, the over-range return, the slope latch with its reset-dominant power-up, the input amplifier's transfer and the output comparison with td_rise and td_fall at five input levels complete it. doc/model.rst describes the model, its parameter file, its run driver and its self-checking bench.
+model/pdm_modulator.sv models the whole modulator with real-valued currents and the ports of pdm_modulator, for Icarus Verilog. Its state is the compressed voltage of the integrator capacitor. Each ramp is played back from the closed-loop integrator trace, finely sampled after each reversal, and the measured compander transfer turns it into itri_out. The window thresholds with td_high and td_low, the over-range return, the slope latch with its reset-dominant power-up, the input amplifier's transfer and the output comparison with td_rise and td_fall at five input levels complete it. doc/model.rst describes the model, its parameter file, its run driver and its self-checking bench. `make model_sweeps` runs the model's datasheet sweeps (THD against amplitude, the spectrum of the pulse train and the duty against static input) from the parameter files of the signoff run in RUN.
 
 The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one command bench. At its corner it runs the block benches that the model reads (compander, integrator, window, output comparator, amplifier) through the corner's models and the same netlists as every other bench, and scripts/model_fit.py writes the parameter file into the run folder. It then runs the model in Icarus, a 1 kHz tone at 3.2 uApp over ten tone periods and three static inputs (-1.6, 0 and +1.6 uA), and one whole-modulator transistor run from a preset start that steps the input through 0, -1.6 and +1.6 uA. It prints the model's THD (the per-period fit of scripts/pwm.py) with h2, h3 and h5, the magnitude of the difference between the model's and the transistors' duty-versus-input gain, the zero-input duty and carrier of both, and the dynamic range from scripts/noise.py. ngspice has no periodic noise analysis, so the dynamic range is an estimate from .noise at frozen operating points (design note on the noise estimate). No parameter file is committed except tests/cases/model_tt.params, which was recorded at tt for the self-checking bench and says so.
 
