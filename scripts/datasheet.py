@@ -311,20 +311,20 @@ def transfer_table(points, model=None):
     return list_table("Duty against a static input, zero bench", header, rows)
 
 
-def curves(axis, points, key, scale=1.0):
+def curves(axis, points, key, labels):
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:green", "tab:red")):
-        values = [value * scale for value, figures in points[corner] if key in figures]
+        values = [value for value, figures in points[corner] if key in figures]
         figures = [figures[key] for _, figures in points[corner] if key in figures]
-        axis.plot(values, figures, "o-", color=colour, markersize=3, label=corner)
+        axis.plot(values, figures, "o-", color=colour, markersize=3, label=labels[corner])
 
 
-def against(points, parameter, label, path, title):
+def against(points, label, labels, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
-    curves(axes[0], points, "carrier_khz")
-    curves(axes[1], points, "duty_pct")
+    curves(axes[0], points, "carrier_khz", labels)
+    curves(axes[1], points, "duty_pct", labels)
     axes[0].axhline(CARRIER_KHZ[0], color="gray", linestyle=":", linewidth=0.8)
     axes[0].axhline(CARRIER_KHZ[1], color="gray", linestyle=":", linewidth=0.8)
     axes[1].axhline(48, color="gray", linestyle=":", linewidth=0.8)
@@ -424,17 +424,20 @@ def generate(sweeps, run, doc):
     os.makedirs(plots, exist_ok=True)
     supply = sweep(os.path.join(sweeps, "supply"), "zero", "vdd")
     tables["supply"] = swept_table(supply, "supply", "V", "Carrier, zero-input duty and supply current against the supply, zero bench")
-    against(supply, "vdd", "supply (V)", os.path.join(plots, "supply.png"),
-            "Zero bench against the supply, extracted core; ss at 0 C, tt at 27 C, ff at 70 C")
+    against(supply, "supply (V)", {"ss_cold": "ss, 0 C", "tt": "tt, 27 C", "ff_hot": "ff, 70 C"},
+            os.path.join(plots, "supply.png"), "Zero bench against the supply, extracted core")
     temperature = sweep(os.path.join(sweeps, "temperature"), "zero", "temp")
     tables["temperature"] = swept_table(temperature, "temperature", "C",
                                         "Carrier, zero-input duty and supply current against temperature, zero bench")
-    against(temperature, "temp", "temperature (C)", os.path.join(plots, "temperature.png"),
-            "Zero bench against temperature, extracted core; ss at 1.0 V, tt at 1.2 V, ff at 1.32 V")
+    against(temperature, "temperature (C)", {"ss_cold": "ss, 1.0 V", "tt": "tt, 1.2 V", "ff_hot": "ff, 1.32 V"},
+            os.path.join(plots, "temperature.png"), "Zero bench against temperature, extracted core")
 
     transfer = merged(sweep(os.path.join(sweeps, "transfer"), "zero", "input_dc"),
                       {corner: [(0.0, figures)] for corner, figures in nominal(run).items()})
     tables["transfer"] = transfer_table(transfer)
+    curves = model_curves(os.path.join(sweeps, "model"))
+    tables["thd_amplitude"] = thd_table(curves)
+    model_plots(curves, transfer, plots)
 
     path = os.path.join(doc, "datasheet.rst")
     with open(path) as handle:
@@ -461,3 +464,107 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def read_csv(path, columns):
+    """Rows of a CSV file as dicts, which must have the given columns."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = set(columns) - set(reader.fieldnames or ())
+        if missing:
+            raise DatasheetError(f"{path}: no column {', '.join(sorted(missing))}")
+        rows = list(reader)
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def model_curves(folder):
+    """{corner: (thd rows, spectrum rows, duty rows)} of the model's sweeps."""
+    curves = {}
+    for corner in CORNERS:
+        base = os.path.join(folder, corner)
+        curves[corner] = (read_csv(os.path.join(base, "thd.csv"),
+                                   ("amplitude_uapp", "thd_pct", "h2_pct", "h3_pct", "h5_pct", "missing_pulses", "extra_pulses")),
+                          read_csv(os.path.join(base, "spectrum.csv"), ("frequency_hz", "level_db")),
+                          read_csv(os.path.join(base, "duty.csv"), ("input_ua", "duty_pct", "pdm")))
+    return curves
+
+
+def thd_table(curves):
+    amplitudes = [row["amplitude_uapp"] for row in curves["tt"][0]]
+    rows = []
+    for index, amplitude in enumerate(amplitudes):
+        cells = [f"{float(amplitude):g}"]
+        for corner in CORNERS:
+            row = curves[corner][0][index]
+            if row["amplitude_uapp"] != amplitude:
+                raise DatasheetError(f"{corner}: the THD sweep has other amplitudes")
+            lost, extra = int(row["missing_pulses"]), int(row["extra_pulses"])
+            if lost or extra:
+                cells.append(f"not valid ({lost} missing, {extra} extra pulses)")
+            else:
+                cells.append(f"{float(row['thd_pct']):.3f} ({float(row['h2_pct']):.3f}, {float(row['h3_pct']):.3f}, "
+                             f"{float(row['h5_pct']):.3f})")
+        rows.append(cells)
+    header = ["amplitude (uApp)"] + [f"THD (h2, h3, h5), {corner} (%)" for corner in CORNERS]
+    return list_table("THD of a 1 kHz tone against its amplitude, model", header, rows)
+
+
+def model_plots(curves, transfer, plots):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    colours = dict(zip(CORNERS, ("tab:blue", "tab:green", "tab:red")))
+
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        line = [(float(row["input_ua"]), float(row["duty_pct"])) for row in curves[corner][2] if row["duty_pct"]]
+        axis.plot(*zip(*line), "-", color=colours[corner], linewidth=1, label=f"{corner}, model")
+        points = [(value * 1e6, figures["duty_pct"]) for value, figures in transfer[corner] if "duty_pct" in figures]
+        axis.plot(*zip(*points), "o", color=colours[corner], markersize=4, fillstyle="none",
+                  label=f"{corner}, transistors")
+    axis.set_xlabel("static input (uA)")
+    axis.set_ylabel("duty (%)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("Duty against input; transistors: zero bench, extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(plots, "transfer.png"))
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for corner in CORNERS:
+        line = [(float(row["amplitude_uapp"]), float(row["thd_pct"])) for row in curves[corner][0]
+                if int(row["missing_pulses"]) == 0 and int(row["extra_pulses"]) == 0]
+        axis.semilogy(*zip(*line), "o-", color=colours[corner], markersize=3, label=corner)
+    axis.axhline(3, color="gray", linestyle=":", linewidth=0.8)
+    axis.axhline(1, color="gray", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("1 kHz tone amplitude (uApp)")
+    axis.set_ylabel("THD (%)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    axis.set_title("THD against amplitude, model (runs with lost or extra pulses left out)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(plots, "thd_amplitude.png"))
+    plt.close(figure)
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    frequency = np.array([float(row["frequency_hz"]) for row in curves["tt"][1]])
+    level = np.array([float(row["level_db"]) for row in curves["tt"][1]])
+    audio = frequency <= 20e3
+    axes[0].plot(frequency[audio] / 1e3, level[audio], linewidth=0.7)
+    axes[0].set_xlabel("frequency (kHz)")
+    axes[0].set_ylim(-140, 10)
+    axes[1].plot(frequency / 1e3, level, linewidth=0.5)
+    axes[1].set_xlabel("frequency (kHz)")
+    axes[1].set_ylim(-140, 10)
+    for axis in axes:
+        axis.set_ylabel("relative to the tone (dB)")
+        axis.grid(alpha=0.3)
+    figure.suptitle("Spectrum of pdm, 1 kHz at 3.2 uApp, model, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(plots, "spectrum_tt.png"))
+    plt.close(figure)
