@@ -21,6 +21,8 @@ set cold_us = "$&cold"
 meas tran first when above=0 rise=1
 meas tran early_pdm_v max v(pdm) from=0 to=first
 echo "early_pdm_v = $&early_pdm_v"
+meas tran vdd_first find v(vdd) at=first
+echo "vdd_first_v = $&vdd_first"
 
 alterparam preset=1
 reset
