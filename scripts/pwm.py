@@ -182,13 +182,77 @@ def missing_pulses(path, start):
     if len(marks) < 3:
         raise MeasurementError("fewer than two whole carrier periods after the start")
     level = logic_level(pdm)
-    missing = 0
-    for begin, end in zip(marks[:-1], marks[1:]):
-        inside = (time >= begin) & (time <= end)
-        segment = pdm[inside]
-        if segment.size < 2 or not (np.any(segment > level) and np.any(segment < level)):
-            missing += 1
+    missing = sum(lost_pulse(time, pdm, level, begin, end) for begin, end in zip(marks[:-1], marks[1:]))
     return {"missing_pulses": missing, "counted_periods": len(marks) - 1}
+
+
+def lost_pulse(time, value, level, begin, end):
+    """True where begin..end holds no whole pulse and gap, so pdm stayed at one level."""
+    segment = value[(time >= begin) & (time <= end)]
+    return bool(segment.size < 2 or not (np.any(segment > level) and np.any(segment < level)))
+
+
+def overload_edges(time, drive, sign):
+    """Onset and release of the one overload of the given sign, at half its peak."""
+    peak = float(np.max(sign * drive))
+    if peak <= 0:
+        raise MeasurementError(f"no overload of sign {sign:+d} in the drive current")
+    onsets = crossings(time, sign * drive, 0.5 * peak, True)
+    releases = crossings(time, sign * drive, 0.5 * peak, False)
+    if len(onsets) != 1 or len(releases) != 1 or releases[0] <= onsets[0]:
+        raise MeasurementError(f"expected one overload of sign {sign:+d}, found {len(onsets)} onsets "
+                               f"and {len(releases)} releases")
+    return float(onsets[0]), float(releases[0]), sign * peak
+
+
+def recovery(periods, release, reference, tolerance, least_settled):
+    """Time from release to the slope edge after which every listed period is within tolerance."""
+    settled = len(periods)
+    while settled > 0 and abs(periods[settled - 1][2] - reference) <= tolerance:
+        settled -= 1
+    if len(periods) - settled < least_settled:
+        raise MeasurementError(f"fewer than {least_settled} periods within {tolerance:g} pp of the zero-input duty "
+                               f"at the end of the window after the release at {release:.6g} s")
+    return max(0.0, periods[settled][0] - release)
+
+
+def overload(path, zero_from, tolerance=1.0, least_settled=3):
+    """Duty under overload of either sign and the recovery after each release.
+
+    Recovery is the time from the release, where the drive current falls through
+    half its peak, to the rising slope edge after which every whole carrier period up
+    to the next overload or the end of the record has a duty within 1 pp (tolerance)
+    of the zero-input duty measured from zero_from to the first overload.
+
+    The period that spans the release is counted, so where it already has the
+    zero-input duty the recovery is 0.
+    """
+    time, (pdm, slope, drive) = read_wrdata(path, 3)
+    level = logic_level(pdm)
+    marks = crossings(time, slope, logic_level(slope), True)
+    periods = [(begin, end, 100 * high_fraction(time, pdm, begin, end, level))
+               for begin, end in zip(marks[:-1], marks[1:])]
+
+    events = {name: overload_edges(time, drive, sign) for name, sign in (("positive", 1), ("negative", -1))}
+    onsets = sorted(onset for onset, _, _ in events.values())
+    if onsets[0] <= zero_from:
+        raise MeasurementError(f"the first overload at {onsets[0]:.6g} s starts before the zero-input window")
+    zero = segment_duty(time, pdm, zero_from, onsets[0], marks=slope, least_periods=3)["duty_pct"]
+
+    figures = {"zero_duty_pct": zero}
+    for name, (onset, release, peak) in events.items():
+        held = [period for period in periods if period[0] >= onset and period[1] <= release]
+        if len(held) < 2:
+            raise MeasurementError(f"fewer than two whole periods in the {name} overload")
+        later = [moment for moment in onsets if moment > release]
+        stop = later[0] if later else time[-1]
+        after = [period for period in periods if period[1] > release and period[1] <= stop]
+        figures[f"{name}_drive_ua"] = 1e6 * peak
+        figures[f"{name}_duty_pct"] = 100 * high_fraction(time, pdm, held[0][0], held[-1][1], level)
+        figures[f"{name}_missing_pulses"] = sum(lost_pulse(time, pdm, level, begin, end) for begin, end, _ in held)
+        figures[f"{name}_periods"] = len(held)
+        figures[f"{name}_recovery_us"] = 1e6 * recovery(after, release, zero, tolerance, least_settled)
+    return figures
 
 
 def main(argv=None):
@@ -202,6 +266,10 @@ def main(argv=None):
     steps = commands.add_parser("missing", help="carrier periods without a pulse")
     steps.add_argument("files", nargs="+")
     steps.add_argument("--start", type=float, required=True)
+    overloads = commands.add_parser("overload", help="duty under overload and recovery after it")
+    overloads.add_argument("file")
+    overloads.add_argument("--zero-from", type=float, required=True, help="start of the zero-input window, s")
+    overloads.add_argument("--tolerance", type=float, default=1.0, help="settled duty band, pp")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -209,6 +277,8 @@ def main(argv=None):
         if arguments.command == "thd":
             figures = thd(os.path.join(folder, arguments.file), arguments.tone_hz,
                           arguments.start, arguments.periods)
+        elif arguments.command == "overload":
+            figures = overload(os.path.join(folder, arguments.file), arguments.zero_from, arguments.tolerance)
         else:
             figures = {"missing_pulses": 0, "counted_periods": 0}
             for name in arguments.files:

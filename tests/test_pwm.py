@@ -213,3 +213,122 @@ def test_high_fraction_known_answer():
     assert pwm.high_fraction(t, value, 10.333e-6, 50.333e-6, 0.6) == pytest.approx(0.3, abs=1e-3)
     assert pwm.high_fraction(t, value, 10.333e-6, 13.333e-6, 0.6) == pytest.approx(1.0, abs=1e-3)
     assert pwm.high_fraction(t, value, 13.433e-6, 20.233e-6, 0.6) == pytest.approx(0.0, abs=1e-3)
+
+
+OVERLOAD_PERIOD = 10e-6
+
+
+def overload_record(duties, positive, negative, level=4e-6):
+    """Slope rises at each period start, pdm is centred in each period, and the drive steps to
+    +level over the positive span and -level over the negative span with 100 ns edges."""
+    t = np.arange(0.0, len(duties) * OVERLOAD_PERIOD, STEP)
+    index = np.floor(t / OVERLOAD_PERIOD).astype(int)
+    phase = t / OVERLOAD_PERIOD - index
+    duty = np.asarray(duties)[index] / 100
+    slope = np.where(phase < 0.5, VDD, 0.0)
+    pdm = np.where((duty > 0) & (np.abs(phase - 0.5) <= duty / 2), VDD, 0.0)
+    corners, values = [0.0], [0.0]
+    for (onset, release), sign in ((positive, 1), (negative, -1)):
+        corners += [onset, onset + 100e-9, release, release + 100e-9]
+        values += [0.0, sign * level, sign * level, 0.0]
+    drive = np.interp(t, corners, values)
+    return t, pdm, slope, drive
+
+
+def overload_duties(positive_held=100, negative_held=0, positive_after=(90, 62, 51.6, 50.4),
+                    negative_after=(5, 40, 49.5)):
+    """Forty periods of 10 us: zero input at 50%, positive overload from 103 us, negative from 253 us."""
+    duties = [50.0] * 40
+    duties[10] = 75
+    duties[11:16] = [positive_held] * 5
+    duties[16:16 + len(positive_after)] = positive_after
+    duties[25] = 20
+    duties[26:31] = [negative_held] * 5
+    duties[31:31 + len(negative_after)] = negative_after
+    return duties
+
+
+def write_overload(path, duties):
+    write(path, *overload_record(duties, (103e-6, 163e-6), (253e-6, 313e-6)))
+
+
+def test_overload_known_answer(tmp_path):
+    path = tmp_path / "overload.txt"
+    write_overload(path, overload_duties())
+    figures = pwm.overload(str(path), 15e-6)
+    assert figures["zero_duty_pct"] == pytest.approx(50.0, abs=0.1)
+    assert figures["positive_drive_ua"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["negative_drive_ua"] == pytest.approx(-4.0, abs=1e-3)
+    assert figures["positive_duty_pct"] == pytest.approx(100.0, abs=0.1)
+    assert figures["negative_duty_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["positive_missing_pulses"] == 5
+    assert figures["negative_missing_pulses"] == 5
+    assert figures["positive_periods"] == 5
+    assert figures["negative_periods"] == 5
+    # settled after the periods ending at 190 us and 330 us, releases at 163.05 and 313.05 us
+    assert figures["positive_recovery_us"] == pytest.approx(26.95, abs=0.02)
+    assert figures["negative_recovery_us"] == pytest.approx(16.95, abs=0.02)
+
+
+def test_overload_duty_with_pulses(tmp_path):
+    path = tmp_path / "overload.txt"
+    write_overload(path, overload_duties(positive_held=93, negative_held=4))
+    figures = pwm.overload(str(path), 15e-6)
+    assert figures["positive_duty_pct"] == pytest.approx(93.0, abs=0.1)
+    assert figures["negative_duty_pct"] == pytest.approx(4.0, abs=0.1)
+    assert figures["positive_missing_pulses"] == 0
+    assert figures["negative_missing_pulses"] == 0
+
+
+def test_overload_recovery_waits_for_a_late_excursion(tmp_path):
+    path = tmp_path / "overload.txt"
+    write_overload(path, overload_duties(positive_after=(90, 50.3, 48.2, 50.4), negative_after=(5, 49.6, 50.2, 51.7)))
+    figures = pwm.overload(str(path), 15e-6)
+    assert figures["positive_recovery_us"] == pytest.approx(26.95, abs=0.02)
+    assert figures["negative_recovery_us"] == pytest.approx(36.95, abs=0.02)
+
+
+@pytest.mark.parametrize("duties, settled", [
+    ((70, 50.2, 52.0, 50.1, 49.9, 50.0), 3),
+    ((70, 52.0, 50.2, 50.1, 49.9, 50.0), 2),
+    ((30, 48.5, 50.5, 49.8, 50.0, 50.1), 2),
+    ((30, 50.5, 48.5, 49.8, 50.0, 50.1), 3),
+])
+def test_recovery_picks_the_period_after_which_all_settle(duties, settled):
+    periods = [(10e-6 * k, 10e-6 * (k + 1), duty) for k, duty in enumerate(duties)]
+    assert pwm.recovery(periods, 4e-6, 50.0, 1.0, 3) == pytest.approx(10e-6 * settled - 4e-6)
+
+
+def test_recovery_inside_the_release_period_is_zero():
+    periods = [(10e-6 * k, 10e-6 * (k + 1), 50.3) for k in range(5)]
+    assert pwm.recovery(periods, 4e-6, 50.0, 1.0, 3) == 0.0
+
+
+def test_recovery_that_never_settles_fails():
+    periods = [(10e-6 * k, 10e-6 * (k + 1), duty) for k, duty in enumerate((70, 50.2, 50.1, 50.0, 53.0))]
+    with pytest.raises(pwm.MeasurementError):
+        pwm.recovery(periods, 4e-6, 50.0, 1.0, 3)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.recovery(periods[:3], 4e-6, 50.0, 1.0, 3)
+
+
+def test_overload_without_a_negative_drive_fails(tmp_path):
+    path = tmp_path / "overload.txt"
+    t, pdm, slope, drive = overload_record(overload_duties(), (103e-6, 163e-6), (253e-6, 313e-6))
+    write(path, t, pdm, slope, np.maximum(drive, 0.0))
+    with pytest.raises(pwm.MeasurementError):
+        pwm.overload(str(path), 15e-6)
+
+
+def test_overload_missing_or_garbled_file_fails(tmp_path):
+    assert pwm.main(["overload", str(tmp_path / "absent.txt"), "--zero-from", "15e-6"]) == 1
+    path = tmp_path / "overload.txt"
+    write_overload(path, overload_duties())
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 3] = lines[len(lines) // 3].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert pwm.main(["overload", str(path), "--zero-from", "15e-6"]) == 1
+    t, pdm, slope, _ = overload_record(overload_duties(), (103e-6, 163e-6), (253e-6, 313e-6))
+    write(path, t, pdm, slope)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.overload(str(path), 15e-6)
