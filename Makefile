@@ -5,7 +5,7 @@ CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: sim test unit model layout rules signoff pending plots crossings clean
-.PHONY: datasheet sweeps bias source supply temperature transfer
+.PHONY: datasheet sweeps bias source supply temperature transfer startup_slow overload
 
 sim: $(GDS)
 	signoff sim signoff/pdm.toml zero --corner tt --samples 0
@@ -55,7 +55,7 @@ CORNERS := ss_cold,tt,ff_hot
 JOBS ?= 4
 SWEEP = signoff sim benches/datasheet.toml $(1) --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET)/$(2)
 
-sweeps: bias source supply temperature transfer
+sweeps: bias source supply temperature transfer startup_slow overload
 
 bias: $(GDS)
 	$(call SWEEP,zero,iref) --at iref_scale=0.9,1.1
@@ -72,6 +72,12 @@ temperature: $(GDS)
 
 transfer: $(GDS)
 	$(call SWEEP,zero,transfer) --at input_dc=-2e-6,-1.6e-6,-1.2e-6,-0.8e-6,-0.4e-6,0.4e-6,0.8e-6,1.2e-6,1.6e-6,2e-6
+
+startup_slow: $(GDS)
+	$(call SWEEP,startup_slow,startup_slow)
+
+overload: $(GDS)
+	$(call SWEEP,overload,overload)
 
 clean:
 	rm -rf build
