@@ -5,7 +5,7 @@ CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: sim test unit model layout rules signoff pending plots crossings clean
-.PHONY: datasheet sweeps bias source supply temperature transfer model_sweeps
+.PHONY: datasheet sweeps bias source supply temperature transfer startup_slow overload model_sweeps
 
 sim: $(GDS)
 	signoff sim signoff/pdm.toml zero --corner tt --samples 0
@@ -63,10 +63,10 @@ TRANSFER := input_dc=-2e-6,-1.6e-6,-1.2e-6,-0.8e-6,-0.4e-6,0.4e-6,0.8e-6,1.2e-6,
 
 # a sweep leaves the specification's ranges on purpose, so signoff sim's verdict on the rows
 # is printed and not acted on; scripts/datasheet.py fails on a run that printed no figures
-SWEEP = signoff sim benches/datasheet.toml $(1) --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET)/$(2) --at $(3) \
-	|| echo "signoff sim $(1) --at $(3): rows outside their limits or failed runs, see $(DATASHEET)/$(2)"
+SWEEP = signoff sim benches/datasheet.toml $(1) --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(DATASHEET)/$(2) $(if $(3),--at $(3)) \
+	|| echo "signoff sim $(1) $(3): rows outside their limits or failed runs, see $(DATASHEET)/$(2)"
 
-sweeps: bias source supply temperature transfer model_sweeps
+sweeps: bias source supply temperature transfer startup_slow overload model_sweeps
 
 bias: $(GDS)
 	$(call SWEEP,zero,iref,$(IREF))
@@ -84,6 +84,12 @@ temperature: $(GDS)
 
 transfer: $(GDS)
 	$(call SWEEP,zero,transfer,$(TRANSFER))
+
+startup_slow: $(GDS)
+	$(call SWEEP,startup_slow,startup_slow)
+
+overload: $(GDS)
+	$(call SWEEP,overload,overload)
 
 # the model's sweeps read the parameter files of the signoff run in RUN
 model_sweeps:
