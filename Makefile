@@ -4,7 +4,7 @@ GDS := build/gds/pdm_integrator.gds
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_cold_passive_fast,ff_hot_passive_slow
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test unit model layout rules signoff pending plots crossings clean
+.PHONY: sim test unit model layout rules signoff pending crossings clean
 .PHONY: datasheet sweeps bias source supply temperature transfer startup_slow overload model_sweeps
 
 sim: $(GDS)
@@ -40,8 +40,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-plots: $(GDS)
-	$(PYTHON) scripts/plots.py build/signoff/pdm doc/plots
+# plots and generated tables of the datasheet, from the sweeps and the signoff run in RUN
+datasheet: $(GDS)
+	$(PYTHON) scripts/plots.py $(RUN) doc/plots
+	$(PYTHON) scripts/datasheet.py $(DATASHEET) $(RUN) doc
 	klayout -zz -r layout/snapshot.py -rd gds=$(GDS) -rd png=doc/plots/integrator_layout.png
 
 crossings: $(GDS)
@@ -55,6 +57,7 @@ CORNERS := ss_cold,tt,ff_hot
 JOBS ?= 4
 IREF := iref_scale=0.9,1.1
 ITUN := itun_scale=0.9,0.95,1.05,1.1
+ITUN_EDGE := itun_scale=0.935
 SOURCE := rsource=1e12,1e8,3e7,1.5e7,1e7,3e6
 SOURCE_LEAST := rsource=2e7
 SUPPLY := vdd=1.0,1.08,1.16,1.24,1.32
@@ -71,6 +74,7 @@ sweeps: bias source supply temperature transfer startup_slow overload model_swee
 bias: $(GDS)
 	$(call SWEEP,zero,iref,$(IREF))
 	$(call SWEEP,zero,itun,$(ITUN))
+	$(call SWEEP,zero,itun_edge,$(ITUN_EDGE))
 
 source: $(GDS)
 	$(call SWEEP,zero,source,$(SOURCE))

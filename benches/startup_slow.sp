@@ -45,6 +45,12 @@ let pdm_rise_us = pdm_rise*1e6
 echo "pdm_rise_us = $&pdm_rise_us"
 echo "vdd_pdm_rise_v = $&vdd_pdm_rise"
 
+* time that pdm spends high before the first reversal at the top, which ends the first ramp
+let pdm_high = pdm_above gt 0
+meas tran pdm_high_s integ pdm_high from=alive to=reversal
+let pdm_high_us = pdm_high_s*1e6
+echo "pdm_high_us = $&pdm_high_us"
+
 * five periods near the end, once the supply has been up for 130 us
 meas tran tstart when above=0 rise=1 from=1.13m
 meas tran tstop when above=0 rise=6 from=1.13m

@@ -9,7 +9,9 @@ gave. Rows 14 to 20 are failures that were found in simulation. Their figures
 come from the schematic, and each names the bench and corner that produced it.
 Rows 21 to 27 are the findings of the review of the first cut, rows 28 to 33
 those of the review of the drawn core, and rows 34 to 38 those of the review
-of the plan for the model. "The fourth whole run" is the signoff run of
+of the plan for the model. Rows 39 to 41 are failures that the datasheet's
+sweeps found, with the extracted integrator core, the other blocks on the
+schematic and, for row 41, the model. "The fourth whole run" is the signoff run of
 signoff/pdm.toml that .ci/run made on a clean clone of the revision that this
 table describes, with the extracted integrator core, the other blocks on the
 schematic and the real-number model. "The third whole run" is the same kind
@@ -464,8 +466,14 @@ run and printed at every corner, but it gates nothing until it is met.
      - The datasheet has no bias-current tolerance, no supply or
        temperature curves, no input compliance and no slow supply ramp.
      - serious for the datasheet
-     - Not written yet. The datasheet stands in signoff/pending.
-     - the datasheet, not written yet.
+     - The datasheet gives the bias tolerances (iref within 10%, itun
+       within 6.5%), the carrier and duty against supply and temperature,
+       the summing node's voltage and the least source impedance (20 MOhm),
+       and a start on a 1 ms ramp. The slow ramp and a source below
+       20 MOhm fail, and the datasheet states them as limits (rows 39 and
+       40).
+     - the datasheet's sweeps (make bias, source, supply, temperature,
+       startup_slow), recorded in the datasheet with their runs.
    * - 33
      - review of the drawn core (D6)
      - ``make sim`` failed on a fresh clone, because the drawn core's GDS
@@ -534,3 +542,32 @@ run and printed at every corner, but it gates nothing until it is met.
        largest first.
      - model bench dr_db, 46.7 dB at every corner in the fourth whole run
        (design note on the noise estimate).
+   * - 39
+     - datasheet sweeps
+     - Supply, iref and itun rising together over 1 ms. The latch sets at
+       0.23 to 0.34 V, the first ramp stalls until 0.60 to 0.82 V, and the
+       output hold has already released, so pdm is high for 16.1, 204.9
+       and 272.6 us (ss_cold, tt, ff_hot) before the first carrier period.
+     - serious for a slow supply
+     - Not fixed in this revision. The hold should last until the first
+       reversal at the top (design note on the slow supply ramp).
+     - startup_slow bench, ``make startup_slow``, in the datasheet.
+   * - 40
+     - datasheet sweeps
+     - A signal source with 15 MOhm to vss. The summing node sits at 0.30
+       to 0.38 V, so the source draws that over its impedance from the
+       signal, and the zero-input duty moves by 0.62 pp at ss_cold.
+     - minor
+     - Not fixed. The datasheet asks for at least 20 MOhm (design note on
+       the source impedance).
+     - zero bench over the source impedance, and the steps bench at
+       20 MOhm, ``make source``, in the datasheet.
+   * - 41
+     - datasheet sweeps
+     - The model's 1 kHz, 3.2 uApp tone at ss_cold has a 17 ps runt pulse
+       that the per-period fit counts, so the model's THD there is 1.13%
+       where 0.88% is left without it.
+     - minor (stretch row)
+     - Not fixed in this revision. The model's output needs an inertial
+       delay (design note on the runt pulse in the model).
+     - ``make model_sweeps`` on the parameter files of the signoff run.

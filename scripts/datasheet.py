@@ -12,6 +12,7 @@ files and must not be edited by hand.
 """
 
 import csv
+import decimal
 import math
 import os
 import re
@@ -31,8 +32,8 @@ class DatasheetError(Exception):
     pass
 
 
-def read_figures(path):
-    """The 'name = number' lines that a bench echoed into its run.log."""
+def read_figures(path, empty=False):
+    """The 'name = number' lines that a bench echoed into its run.log; none is an error unless empty."""
     if not os.path.isfile(path):
         raise DatasheetError(f"no run log {path}")
     figures = {}
@@ -44,8 +45,18 @@ def read_figures(path):
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
                     raise DatasheetError(f"{path}: unreadable figure line: {line.strip()}")
-    if not figures:
+    if not figures and not empty:
         raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def run_figures(folder):
+    """Figures of one run: its deck's run.log, and the post script's post.log where it has one."""
+    post = os.path.join(folder, "post.log")
+    if not os.path.exists(post):
+        return read_figures(os.path.join(folder, "run.log"))
+    figures = read_figures(os.path.join(folder, "run.log"), empty=True)
+    figures.update(read_figures(post))
     return figures
 
 
@@ -63,7 +74,7 @@ def sweep(folder, bench, parameter):
                     value = float(name[len(prefix):])
                 except ValueError:
                     raise DatasheetError(f"{base}/{name}: unreadable {parameter}")
-                points[corner].append((value, read_figures(os.path.join(base, name, "run.log"))))
+                points[corner].append((value, run_figures(os.path.join(base, name))))
     for corner, found in points.items():
         if not found:
             raise DatasheetError(f"{base}: no runs at {corner}")
@@ -73,7 +84,7 @@ def sweep(folder, bench, parameter):
 
 def nominal(run, bench="zero"):
     """{corner: figures} of a bench in a whole signoff run."""
-    return {corner: read_figures(os.path.join(run, "spec", bench, corner, "run.log")) for corner in CORNERS}
+    return {corner: run_figures(os.path.join(run, "spec", bench, corner)) for corner in CORNERS}
 
 
 def crossing(values, figures, level):
@@ -92,21 +103,22 @@ def crossing(values, figures, level):
 def itun_window(points, limits=CARRIER_KHZ):
     """Lowest and highest itun scale for which the carrier stays inside limits at every corner.
 
-    Each corner's carrier is interpolated linearly against the scale; a corner whose
-    carrier does not cross a limit inside the swept range leaves that side at the
-    range's end, so the result never claims more than was run.
+    Each corner's carrier is interpolated linearly against the scale. Returns
+    (lowest, lowest_reached, highest, highest_reached); a side whose limit no
+    corner crosses inside the swept range is the range's end, with reached False,
+    so the result never claims more than was run.
     """
-    lowest, highest = -math.inf, math.inf
+    lowest, highest = (-math.inf, False), (math.inf, False)
     for corner, found in points.items():
         scales = [value for value, _ in found]
         carrier = [figures["carrier_khz"] for _, figures in found]
-        low = crossing(scales, carrier, limits[0])
-        high = crossing(scales, carrier, limits[1])
         if not limits[0] <= np.interp(1.0, scales, carrier) <= limits[1]:
             raise DatasheetError(f"{corner}: the carrier is outside its limits at the nominal itun")
-        lowest = max(lowest, low if low is not None else scales[0])
-        highest = min(highest, high if high is not None else scales[-1])
-    return lowest, highest
+        low = crossing(scales, carrier, limits[0])
+        high = crossing(scales, carrier, limits[1])
+        lowest = max(lowest, (low, True) if low is not None else (scales[0], False))
+        highest = min(highest, (high, True) if high is not None else (scales[-1], False))
+    return lowest[0], lowest[1], highest[0], highest[1]
 
 
 def least_source(points, reference, move_pp=DUTY_MOVE_PP):
@@ -160,8 +172,10 @@ DECIMALS = {"%": 2, "kHz": 1, "uA": 1, "us": 1, "deg": 1, "dB": 1, "mV": 1, "ns"
 def number(value, unit):
     if unit not in DECIMALS:
         raise DatasheetError(f"no format for the unit {unit}")
-    text = f"{value:.{DECIMALS[unit]}f}"
-    return "0" if DECIMALS[unit] == 0 and text == "-0" else text
+    # half up from the printed digits, as the figure reads in the run's table
+    step = decimal.Decimal(1).scaleb(-DECIMALS[unit])
+    text = str(decimal.Decimal(repr(float(value))).quantize(step, rounding=decimal.ROUND_HALF_UP))
+    return text[1:] if text.startswith("-") and not text.strip("-0.") else text
 
 
 def rows_of(*configs):
@@ -229,8 +243,9 @@ def characteristics(values, rows, view):
             spread = others
             typical = others[0] if len(others) == 1 else None
         bench = spec["figure"].split(".")[0]
-        table.append([name, spec.get("about", ""), limit_text(spec), number(min(spread), unit),
-                      "" if typical is None else number(typical, unit), number(max(spread), unit), unit,
+        low, high = ("", "") if len(spread) == 1 else (number(min(spread), unit), number(max(spread), unit))
+        table.append([name, spec.get("about", ""), limit_text(spec), low,
+                      "" if typical is None else number(typical, unit), high, unit,
                       bench, view(bench, found[0][3])])
     return table
 
@@ -276,12 +291,13 @@ def bias_tables(folder, run):
         for value in carrier:
             rows.append([f"{100 * (value - 1):+.0f}%" if value != 1 else "nominal"]
                         + carrier[value] + duty[value] + current[value])
-        tables[name] = list_table(f"Bias currents moved, zero bench", header, rows)
+        tables[name] = list_table(f"{name} moved, zero bench", header, rows)
     return tables, itun
 
 
 def source_tables(folder, reference=1e12):
-    points = sweep(os.path.join(folder, "source"), "zero", "rsource")
+    points = merged(sweep(os.path.join(folder, "source"), "zero", "rsource"),
+                    sweep(os.path.join(folder, "source_least"), "zero", "rsource"))
     least, moves = least_source(points, reference)
     rows = []
     for value in sorted(moves["tt"], reverse=True):
@@ -289,8 +305,23 @@ def source_tables(folder, reference=1e12):
         rows.append([label] + [f"{moves[corner][value]:+.2f}" for corner in CORNERS])
     header = ["source impedance"] + [f"duty move, {corner} (pp)" for corner in CORNERS]
     node = [[corner, number(dict(points[corner])[reference]["iin_v"], "V")] for corner in CORNERS]
-    return {"source": list_table("Zero-input duty against the source impedance, zero bench", header, rows),
-            "summing_node": list_table("Summing node voltage at zero input, zero bench", ["corner", "iin (V)"], node)}, least
+    steps = sweep(os.path.join(folder, "source_least"), "steps", "rsource")
+    step_rows = []
+    for label, key, unit in (("duty at -1.6 uA (%), at most 15", "duty_negative_pct", "%"),
+                             ("duty at +1.6 uA (%), at least 85", "duty_positive_pct", "%"),
+                             ("periods without a pulse, 0", "missing_pulses", "periods")):
+        cells = []
+        for corner in CORNERS:
+            found = dict(steps[corner])
+            if least not in found:
+                raise DatasheetError(f"{corner}: no steps run at the least source impedance {least:g}")
+            cells.append(number(found[least][key], unit))
+        step_rows.append([label] + cells)
+    return {"source": list_table("Zero-input duty against the source impedance to vss, zero bench", header, rows),
+            "source_steps": list_table(f"Step rows with a {least / 1e6:g} MOhm source, steps bench",
+                                       ["row"] + list(CORNERS), step_rows),
+            "summing_node": list_table("Summing node voltage at zero input, zero bench, ideal source",
+                                       ["corner", "iin (V)"], node)}, least
 
 
 def swept_table(points, parameter, unit, title):
@@ -299,7 +330,7 @@ def swept_table(points, parameter, unit, title):
     carrier = corner_columns(points, "carrier_khz", "kHz")
     duty = dict(corner_columns(points, "duty_pct", "%"))
     current = dict(corner_columns(points, "idd_ua", "uA"))
-    rows = [[f"{value:g} {unit}"] + cells + duty[value] + current[value] for value, cells in carrier]
+    rows = [[f"{value:g} {unit}".strip()] + cells + duty[value] + current[value] for value, cells in carrier]
     return list_table(title, header, rows)
 
 
@@ -347,10 +378,14 @@ NOISE_TERMS = (("reversal_top", "top reversal, sampled"), ("crossing", "output c
                ("amplifier", "input amplifier, in band"))
 
 
+def share(percent):
+    return f"{percent:.1f}" if percent >= 1 else f"{percent:.2f}"
+
+
 def noise_table(model):
     rows = []
     for key, label in NOISE_TERMS:
-        rows.append([label] + [f"{model[corner][f'noise_{key}_pa_rthz']:.1f} ({model[corner][f'noise_{key}_share_pct']:.1f}%)"
+        rows.append([label] + [f"{model[corner][f'noise_{key}_pa_rthz']:.1f} ({share(model[corner][f'noise_{key}_share_pct'])}%)"
                                for corner in CORNERS])
     rows.append(["total"] + [f"{model[corner]['noise_total_pa_rthz']:.1f}" for corner in CORNERS])
     rows.append(["in 100 Hz to 8 kHz (nA rms)"] + [f"{model[corner]['noise_total_na_rms']:.2f}" for corner in CORNERS])
@@ -399,12 +434,16 @@ def characteristics_table(run):
 
 
 def itun_table(itun):
-    lowest, highest = itun_window(itun)
+    lowest, low_reached, highest, high_reached = itun_window(itun)
+    def side(scale, reached):
+        change = f"{100 * (scale - 1):+.1f}%"
+        return change if reached else f"beyond {change}, the end of the sweep"
     error = min(1 - lowest, highest - 1)
-    rows = [["lowest itun, carrier at 75 kHz", f"{100 * (lowest - 1):+.1f}%"],
-            ["highest itun, carrier at 125 kHz", f"{100 * (highest - 1):+.1f}%"],
-            ["largest error either way", f"{100 * error:.1f}%"]]
-    return list_table("itun error that keeps the carrier inside 75 to 125 kHz at every corner", ["case", "itun change"], rows)
+    rows = [["lowest itun, the carrier at 75 kHz", side(lowest, low_reached)],
+            ["highest itun, the carrier at 125 kHz", side(highest, high_reached)],
+            ["largest error either way", f"{100 * error:.1f}%" + ("" if low_reached or high_reached else " or more")]]
+    return list_table("itun error that keeps the carrier inside 75 to 125 kHz at every corner, "
+                      "interpolated in the itun sweep", ["case", "itun change"], rows)
 
 
 def generate(sweeps, run, doc):
@@ -416,6 +455,8 @@ def generate(sweeps, run, doc):
     bias, itun = bias_tables(sweeps, run)
     tables["bias_iref"], tables["bias_itun"] = bias["iref"], bias["itun"]
     tables["itun_window"] = itun_table(itun)
+    edge = sweep(os.path.join(sweeps, "itun_edge"), "zero", "itun_scale")
+    tables["itun_edge"] = swept_table(edge, "itun scale", "", "Zero bench at the lowest itun")
 
     source, least = source_tables(sweeps)
     tables.update(source)
@@ -439,6 +480,10 @@ def generate(sweeps, run, doc):
     tables["thd_amplitude"] = thd_table(curves)
     model_plots(curves, transfer, plots)
 
+    tables.update(startup_tables(sweeps, run))
+    startup_plot(sweeps, os.path.join(plots, "startup_slow.png"))
+    tables["overload"] = overload_table(sweeps)
+
     path = os.path.join(doc, "datasheet.rst")
     with open(path) as handle:
         text = handle.read()
@@ -447,23 +492,6 @@ def generate(sweeps, run, doc):
     with open(path, "w") as handle:
         handle.write(text)
     return least
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        generate(*argv)
-    except (DatasheetError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 def read_csv(path, columns):
@@ -503,11 +531,11 @@ def thd_table(curves):
             if row["amplitude_uapp"] != amplitude:
                 raise DatasheetError(f"{corner}: the THD sweep has other amplitudes")
             lost, extra = int(row["missing_pulses"]), int(row["extra_pulses"])
+            text = (f"{float(row['thd_pct']):.3f} ({float(row['h2_pct']):.3f}, {float(row['h3_pct']):.3f}, "
+                    f"{float(row['h5_pct']):.3f})")
             if lost or extra:
-                cells.append(f"not valid ({lost} missing, {extra} extra pulses)")
-            else:
-                cells.append(f"{float(row['thd_pct']):.3f} ({float(row['h2_pct']):.3f}, {float(row['h3_pct']):.3f}, "
-                             f"{float(row['h5_pct']):.3f})")
+                text += f", {lost} lost and {extra} extra pulses, not a valid per-period figure"
+            cells.append(text)
         rows.append(cells)
     header = ["amplitude (uApp)"] + [f"THD (h2, h3, h5), {corner} (%)" for corner in CORNERS]
     return list_table("THD of a 1 kHz tone against its amplitude, model", header, rows)
@@ -537,16 +565,20 @@ def model_plots(curves, transfer, plots):
 
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     for corner in CORNERS:
-        line = [(float(row["amplitude_uapp"]), float(row["thd_pct"])) for row in curves[corner][0]
-                if int(row["missing_pulses"]) == 0 and int(row["extra_pulses"]) == 0]
-        axis.semilogy(*zip(*line), "o-", color=colours[corner], markersize=3, label=corner)
+        valid = [int(row["missing_pulses"]) == 0 and int(row["extra_pulses"]) == 0 for row in curves[corner][0]]
+        points = [(float(row["amplitude_uapp"]), float(row["thd_pct"])) for row in curves[corner][0]]
+        axis.semilogy(*zip(*[point for point, good in zip(points, valid) if good]), "o-", color=colours[corner],
+                      markersize=3, label=corner)
+        flagged = [point for point, good in zip(points, valid) if not good]
+        if flagged:
+            axis.semilogy(*zip(*flagged), "x", color=colours[corner], markersize=6)
     axis.axhline(3, color="gray", linestyle=":", linewidth=0.8)
     axis.axhline(1, color="gray", linestyle=":", linewidth=0.8)
     axis.set_xlabel("1 kHz tone amplitude (uApp)")
     axis.set_ylabel("THD (%)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
-    axis.set_title("THD against amplitude, model (runs with lost or extra pulses left out)", fontsize=9)
+    axis.set_title("THD against amplitude, model (x: run with lost or extra pulses)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(plots, "thd_amplitude.png"))
     plt.close(figure)
@@ -568,3 +600,87 @@ def model_plots(curves, transfer, plots):
     figure.tight_layout()
     figure.savefig(os.path.join(plots, "spectrum_tt.png"))
     plt.close(figure)
+
+
+def corner_table(title, figures, lines):
+    """One row a figure, one column a corner; lines are (label, key, unit)."""
+    rows = [[label] + [number(figures[corner][key], unit) for corner in CORNERS] for label, key, unit in lines]
+    return list_table(title, ["figure"] + list(CORNERS), rows)
+
+
+def startup_tables(sweeps, run):
+    fast = nominal(run, "startup")
+    slow = {corner: run_figures(os.path.join(sweeps, "startup_slow", "spec", "startup_slow", corner)) for corner in CORNERS}
+    fast_lines = (("supply at the first rising slope edge (V)", "vdd_first_v", "V"),
+                  ("highest pdm before the first rising slope edge (V)", "early_pdm_v", "V"),
+                  ("two whole carrier periods after the end of the ramp (us)", "start_cold_us", "us"))
+    slow_lines = (("first rising slope edge (us)", "first_us", "us"),
+                  ("supply there (V)", "vdd_first_v", "V"),
+                  ("highest pdm before it (V)", "early_pdm_v", "V"),
+                  ("pdm first above half the supply (us)", "pdm_rise_us", "us"),
+                  ("supply there (V)", "vdd_pdm_rise_v", "V"),
+                  ("first reversal at the top (us)", "reversal_us", "us"),
+                  ("supply there (V)", "vdd_reversal_v", "V"),
+                  ("time pdm is high before it, from 0.1 V of supply (us)", "pdm_high_us", "us"),
+                  ("third rising slope edge (us)", "third_us", "us"),
+                  ("supply there (V)", "vdd_third_v", "V"),
+                  ("carrier at the end of the run (kHz)", "carrier_end_khz", "kHz"),
+                  ("zero-input duty at the end of the run (%)", "duty_end_pct", "%"))
+    return {"startup_fast": corner_table("Cold start on the 10 us ramp, startup bench of the signoff run", fast, fast_lines),
+            "startup_slow": corner_table("Cold start with the supply, iref and itun rising together over 1 ms, "
+                                         "startup_slow bench", slow, slow_lines)}
+
+
+def overload_table(sweeps):
+    figures = {corner: run_figures(os.path.join(sweeps, "overload", "spec", "overload", corner)) for corner in CORNERS}
+    lines = [("zero-input duty before the overloads (%)", "zero_duty_pct", "%")]
+    for name, sign in (("positive", "+"), ("negative", "-")):
+        lines += [(f"duty during {sign}4 uA (%)", f"{name}_duty_pct", "%"),
+                  (f"periods without a pulse during {sign}4 uA", f"{name}_missing_pulses", "periods"),
+                  (f"whole periods in {sign}4 uA", f"{name}_periods", "periods"),
+                  (f"recovery after {sign}4 uA (us)", f"{name}_recovery_us", "us")]
+    return corner_table("Overload of twice the full-scale peak and recovery, overload bench", figures, lines)
+
+
+def startup_plot(sweeps, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import pwm
+    figure, axes = plt.subplots(3, 1, figsize=(8, 6), dpi=100, sharex=True)
+    for axis, corner in zip(axes, CORNERS):
+        trace = os.path.join(sweeps, "startup_slow", "spec", "startup_slow", corner, "startup_slow.txt")
+        try:
+            time, (slope, vdd, pdm) = pwm.read_wrdata(trace, 3)
+        except pwm.MeasurementError as error:
+            raise DatasheetError(str(error))
+        step = max(1, time.size // 20000)
+        axis.plot(time[::step] * 1e6, vdd[::step], color="gray", linewidth=0.8, label="vdd")
+        axis.plot(time[::step] * 1e6, slope[::step], color="tab:orange", linewidth=0.5, label="slope")
+        axis.plot(time[::step] * 1e6, pdm[::step], color="tab:blue", linewidth=0.7, label="pdm")
+        axis.set_ylabel(f"{corner} (V)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7, loc="upper left")
+    axes[-1].set_xlabel("time (us)")
+    figure.suptitle("Supply, iref and itun rising over 1 ms, startup_slow bench, extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        generate(*argv)
+    except (DatasheetError, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

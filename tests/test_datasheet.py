@@ -83,17 +83,16 @@ def carrier_points(slow, fast):
 
 
 def test_itun_window_takes_the_tighter_corner_each_side():
-    lowest, highest = datasheet.itun_window(carrier_points(80, 120))
-    assert lowest == pytest.approx(75 / 80)
-    assert highest == pytest.approx(125 / 120)
-    lowest, highest = datasheet.itun_window(carrier_points(120, 80))
-    assert lowest == pytest.approx(75 / 80)
-    assert highest == pytest.approx(125 / 120)
+    lowest, low_reached, highest, high_reached = datasheet.itun_window(carrier_points(80, 120))
+    assert lowest == pytest.approx(75 / 80) and low_reached
+    assert highest == pytest.approx(125 / 120) and high_reached
+    lowest, low_reached, highest, high_reached = datasheet.itun_window(carrier_points(120, 80))
+    assert lowest == pytest.approx(75 / 80) and low_reached
+    assert highest == pytest.approx(125 / 120) and high_reached
 
 
 def test_itun_window_stops_at_the_swept_range():
-    lowest, highest = datasheet.itun_window(carrier_points(100, 100))
-    assert (lowest, highest) == (0.9, 1.1)
+    assert datasheet.itun_window(carrier_points(100, 100)) == (0.9, False, 1.1, False)
 
 
 def test_itun_window_fails_outside_at_nominal():
@@ -193,3 +192,29 @@ def test_row_without_value_fails(tmp_path):
 def test_unknown_unit_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.number(1.0, "furlong")
+
+
+def test_numbers_round_half_up_from_their_digits():
+    assert datasheet.number(104.55, "ns") == "104.6"
+    assert datasheet.number(-0.475, "nA") == "-0.48"
+    assert datasheet.number(-0.001, "%") == "0.00"
+    assert datasheet.number(0.0, "periods") == "0"
+
+
+def test_run_figures_add_the_post_script(tmp_path):
+    write_run(tmp_path, {"duty_positive_pct": 88.6859})
+    (tmp_path / "post.log").write_text("missing_pulses = 0\ncounted_periods = 24\n")
+    assert datasheet.run_figures(tmp_path) == {"duty_positive_pct": 88.6859, "missing_pulses": 0, "counted_periods": 24}
+
+
+def test_empty_post_log_fails(tmp_path):
+    write_run(tmp_path, {"duty_positive_pct": 88.6859})
+    (tmp_path / "post.log").write_text("error: fewer than two whole carrier periods after the start\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_figures(tmp_path)
+
+
+def test_characteristics_of_one_corner_give_only_typ(tmp_path):
+    rows = {"tone_thd": {"name": "tone_thd", "figure": "tone.thd_pct", "max": 3}}
+    values = datasheet.read_values(write_values(tmp_path / "values.csv", ["tone_thd,tt,0.795589,%,schematic"]))
+    assert datasheet.characteristics(values, rows, datasheet.view)[0][3:6] == ["", "0.80", ""]

@@ -2,7 +2,7 @@
 
 linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the whole triangle of 0.5 to 4.5 uA needs only about 80 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
 
-The whole modulator is built at transistor level, the integrator core is drawn and extracted, and a real-number SystemVerilog model of the whole modulator is fitted from block runs at each corner. The datasheet is not written yet, and signoff/pending lists it. The design has no synthesised logic (the slope latch and the output stage are transistors in their blocks), so it has no OpenROAD flow and no logic fault.
+The whole modulator is built at transistor level, the integrator core is drawn and extracted, and a real-number SystemVerilog model of the whole modulator is fitted from block runs at each corner. doc/datasheet.rst is the datasheet: pins, operating conditions with the tolerances of the bias currents and the input source, electrical characteristics over the corners, the main curves, start-up, overload, noise and the known limits of this revision. The design has no synthesised logic (the slope latch and the output stage are transistors in their blocks), so it has no OpenROAD flow and no logic fault.
 
 The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 29994 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 797 fF in all, 170 fF of it on vtri (160 fF of that to vss) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
@@ -100,17 +100,17 @@ power_up_hold is the highest level of pdm from the start of the supply ramp to t
 
 ## Curves
 
-![Triangle current](doc/plots/triangle_tt.png)
+![Duty against input](doc/plots/transfer.png)
 
-![Tone](doc/plots/tone_tt.png)
+![Carrier and duty against the supply](doc/plots/supply.png)
 
 ![Integrator core](doc/plots/integrator_layout.png)
 
-The first two plots come from the signoff run of signoff/pdm.toml above, at tt, with the extracted integrator core. The first is Itri and the slope signal on the integrator bench, with Ithmin and Ithmax dotted. The second is the duty of each carrier period over one period of the 1 kHz, 3.2 uApp tone on the tone bench, with its harmonics. `make plots` (scripts/plots.py) makes them from the run folder of a whole `signoff run`, and draws the third, the integrator core from `make layout`, with layout/snapshot.py.
+The first plot is the duty against a static input, from the zero bench at each corner with the extracted integrator core (points, `make transfer`) and from the model fitted in the signoff run (lines, `make model_sweeps`). The second is the carrier and the zero-input duty against the supply at each corner's process and temperature (`make supply`). The datasheet holds these and the other curves (THD against amplitude, the spectrum of pdm, temperature, the triangle, the tone bench and the slow supply ramp). `make datasheet` draws them all into doc/plots, and writes the generated tables of the datasheet, from the datasheet's sweeps in build/datasheet and the signoff run in RUN (scripts/datasheet.py and scripts/plots.py), and draws the integrator core from `make layout` with layout/snapshot.py.
 
 ## Use
 
-signoff is a tool that this project needs: it runs the benches at every corner and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that signoff/pending lists. The project also needs ngspice 45, the IHP SG13G2 0.3.0 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), KLayout, make, and Python 3 with NumPy and pytest. `make plots` needs Matplotlib as well.
+signoff is a tool that this project needs: it runs the benches at every corner and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items that signoff/pending lists. The project also needs ngspice 45, the IHP SG13G2 0.3.0 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog and vvp), KLayout, make, and Python 3 with NumPy and pytest. `make datasheet` needs Matplotlib as well.
 
 ```
 make sim     # the main job: the zero-input bench at tt, with carrier, duty and supply current
@@ -118,6 +118,8 @@ make test    # the scripts' and the model's tests, the layout rule scripts, sign
 ```
 
 `make model` runs the model's self-checking bench on the recorded tt parameter file; `make test` runs it too, among the tests in tests/.
+
+`make sweeps` runs the datasheet's sweeps outside CI (`make bias`, `source`, `supply`, `temperature`, `transfer`, `startup_slow`, `overload` and `model_sweeps`, on benches/datasheet.toml at ss_cold, tt and ff_hot, into build/datasheet). They take about an hour on 8 cores, and `make datasheet` then writes the datasheet's plots and generated tables. The datasheet lists each target's runs.
 
 `make crossings` runs the block benches, zero and steps at the crossings of the ranges (benches/crossings.toml), outside CI. `make rules` measures LU.b and the wide-metal spacing rules on the drawn core with scripts/layout_rules.py. Both layout steps need KLayout and the KLAYOUT_PATH of the kit, which the Makefile sets from $PDK_ROOT.
 
@@ -130,10 +132,10 @@ Three faults are planted by signoff's fault check, each a patch in tests/faults 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top level |
-| benches | ngspice decks of the whole modulator (zero, steps, tone, startup) and of each block, the loop-gain benches, the model bench's transistor run (model_steps.cir) and the noise decks |
-| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), noise.py (the noise estimate), layout_rules.py (LU.b and wide-metal spacing), plots.py |
+| benches | ngspice decks of the whole modulator (zero, steps, tone, startup, and the datasheet's startup_slow and overload) and of each block, the loop-gain benches, the model bench's transistor run (model_steps.cir), the noise decks, and the configurations of the crossings and the datasheet's sweeps |
+| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period, overload and recovery), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), noise.py (the noise estimate), layout_rules.py (LU.b and wide-metal spacing), model_sweep.py (the model's datasheet sweeps), datasheet.py and plots.py (the datasheet's plots and generated tables) |
 | model | pdm_modulator.sv, the real-number model, with its run driver and its self-checking bench |
 | layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture (doc/plots/integrator_layout.png) |
 | signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |
 | tests | tests of the measurement scripts, their input cases, and the planted faults |
-| doc | the design review table, the crossings, the mismatch and supply split, and the notes on design failures |
+| doc | the datasheet and its plots, the design review table, the model, the crossings, the mismatch and supply split, and the notes on design failures |
