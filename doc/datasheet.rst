@@ -299,8 +299,11 @@ Overload and recovery
 An input of twice the full-scale peak (+4 and -4 uA, 60 us each, 100 ns
 edges) was run from a preset start at each corner (``make overload``). The
 carrier keeps running through the overload, and pdm stays high or low for
-every period of it. Recovery is the time from the release to the carrier
-period after which every period is within 1 pp of the zero-input duty.
+every period of it. Recovery is the time from the release to the rising
+slope edge from which every whole carrier period, up to the next overload or
+the end of the run, is within 1 pp of the zero-input duty before the
+overloads. It is zero where the period that holds the release is already
+within 1 pp.
 
 .. generated overload
 .. end generated

@@ -146,12 +146,15 @@ def least_source(points, reference, move_pp=DUTY_MOVE_PP):
     return least, moves
 
 
+WRITTEN = "\n.. written by scripts/datasheet.py from the run folders (make datasheet)\n\n"
+
+
 def replace_generated(text, name, table):
     """Replace the block between '.. generated NAME' and '.. end generated'."""
     pattern = re.compile(rf"(^\.\. generated {re.escape(name)}\n)(.*?)(^\.\. end generated\n)", re.S | re.M)
     if len(pattern.findall(text)) != 1:
         raise DatasheetError(f"the datasheet has no single generated block named {name}")
-    return pattern.sub(lambda match: match.group(1) + "\n" + table + "\n" + match.group(3), text)
+    return pattern.sub(lambda match: match.group(1) + WRITTEN + table + "\n" + match.group(3), text)
 
 
 def list_table(title, header, rows, widths=None):

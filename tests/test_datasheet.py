@@ -138,7 +138,8 @@ def test_least_source_fails_when_not_monotonic():
 
 def test_generated_block_is_replaced():
     text = "intro\n.. generated bias\nold\n.. end generated\nafter\n"
-    assert datasheet.replace_generated(text, "bias", "new\n") == "intro\n.. generated bias\n\nnew\n\n.. end generated\nafter\n"
+    assert datasheet.replace_generated(text, "bias", "new\n") == ("intro\n.. generated bias\n" + datasheet.WRITTEN
+                                                                  + "new\n\n.. end generated\nafter\n")
 
 
 def test_missing_or_doubled_block_fails():
