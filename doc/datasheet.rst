@@ -130,6 +130,338 @@ signoff's values.csv names the netlist of every signoff/pdm.toml row
 integrator core in those runs is the extracted one, as the view column says.
 
 .. generated characteristics
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+   :widths: 10 30 10 6 6 6 5 9 12
+
+   * - row
+     - condition
+     - limit
+     - min
+     - typ
+     - max
+     - unit
+     - bench
+     - view
+   * - tone_thd
+     - THD of a 1 kHz tone at 3.2 uApp, whole modulator on transistors
+     - at most 3
+     - 
+     - 0.80
+     - 
+     - %
+     - tone
+     - schematic blocks, extracted core
+   * - thd
+     - THD of a 1 kHz tone at 3.2 uApp (80% of the 4 uApp full scale), model
+     - at most 3
+     - 0.58
+     - 0.58
+     - 1.13
+     - %
+     - model
+     - model
+   * - model_gain
+     - Duty-versus-input gain of the model against the transistors, magnitude of the difference
+     - at most 10
+     - 2.10
+     - 2.37
+     - 3.36
+     - %
+     - model
+     - model
+   * - thd_low
+     - THD of a 1 kHz tone at 3.2 uApp below 1%, model
+     - at most 1 (stretch)
+     - 0.58
+     - 0.58
+     - 1.13
+     - %
+     - model
+     - model
+   * - dynamic_range
+     - Dynamic range from 100 Hz to 8 kHz against a full-scale sine, model, noise estimated from .noise
+     - at least 70 (stretch)
+     - 46.7
+     - 46.7
+     - 46.7
+     - dB
+     - model
+     - model
+   * - step_negative
+     - Duty cycle for a static input of -1.6 uA, transistors
+     - at most 15
+     - 10.83
+     - 11.25
+     - 11.25
+     - %
+     - steps
+     - schematic blocks, extracted core
+   * - step_positive
+     - Duty cycle for a static input of +1.6 uA, transistors
+     - at least 85
+     - 87.01
+     - 88.98
+     - 91.65
+     - %
+     - steps
+     - schematic blocks, extracted core
+   * - missing_pulses
+     - Carrier periods without a pulse at static inputs of -1.6 and +1.6 uA, transistors
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - periods
+     - steps
+     - schematic blocks, extracted core
+   * - startup
+     - Time to two whole carrier periods, the later of a cold start after a 10 us supply ramp and a start from vtri at vdd, transistors
+     - at most 100
+     - 26.0
+     - 32.3
+     - 41.1
+     - us
+     - startup
+     - schematic blocks, extracted core
+   * - carrier
+     - Carrier frequency at zero input, transistors, integrator extracted once drawn
+     - 75 to 125
+     - 79.4
+     - 96.5
+     - 110.8
+     - kHz
+     - zero
+     - schematic blocks, extracted core
+   * - duty_zero
+     - Duty cycle at zero input, no trim, transistors
+     - 48 to 52
+     - 48.55
+     - 49.92
+     - 51.13
+     - %
+     - zero
+     - schematic blocks, extracted core
+   * - duty_mismatch
+     - Duty-cycle 2-sigma under mismatch below 2 pp (sigma below 1 pp), untrimmed, typical, transistors
+     - at most 1 (sigma)
+     - 
+     - 0.733
+     - 
+     - pp
+     - zero
+     - schematic blocks, extracted core
+   * - supply_current
+     - Supply current of the whole modulator with bench bias and PTAT currents, transistors
+     - at most 40
+     - 
+     - 32.7
+     - 
+     - uA
+     - zero
+     - schematic blocks, extracted core
+   * - amplifier_margin
+     - Least phase margin of the input amplifier's shunt-feedback loop over the input range, bench source impedance, transistors
+     - at least 45
+     - 62.7
+     - 65.3
+     - 65.3
+     - deg
+     - amplifier_loop
+     - schematic
+   * - follower_margin
+     - Least phase margin of the flipped voltage follower loops over their ranges, transistors
+     - at least 45
+     - 57.0
+     - 57.3
+     - 60.7
+     - deg
+     - follower_loop
+     - schematic
+   * - compressor_headroom
+     - Compressor drain-source voltage less 4 UT and 50 mV at the top of the window, so the log law holds hot
+     - at least 0
+     - 56.6
+     - 68.1
+     - 81.2
+     - mV
+     - compander
+     - schematic
+   * - expander_headroom
+     - Expander drain-source voltage less 4 UT and 50 mV at the top of the window
+     - at least 0
+     - 54.6
+     - 75.3
+     - 97.9
+     - mV
+     - compander
+     - schematic
+   * - bow
+     - Change of the log-law slope from the bottom to the top of the window, either way, budget line of the zero-input duty
+     - -2 to 2
+     - 0.43
+     - 0.84
+     - 1.24
+     - %
+     - compander
+     - schematic
+   * - reversal_top
+     - Time for the ramp to reverse at the top of the window, part of the window delay budget
+     - at most 200
+     - 99.7
+     - 113.5
+     - 118.9
+     - ns
+     - integrator
+     - schematic blocks, extracted core
+   * - window_delay_high
+     - Delay from Itri crossing Ithmax to the slope reversing
+     - at most 200
+     - 99.4
+     - 99.4
+     - 104.6
+     - ns
+     - window
+     - schematic
+   * - window_delay_low
+     - Delay from Itri crossing Ithmin to the slope reversing
+     - at most 200
+     - 99.9
+     - 105.0
+     - 111.1
+     - ns
+     - window
+     - schematic
+   * - latch_power_up
+     - The slope latch comes up reset and is then set by Itri below Ithmin
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - flag
+     - window
+     - schematic
+   * - power_up_hold
+     - Highest pdm level from the start of the supply ramp to the first rising slope edge, so that no pulse reaches the Class-D stage before the first carrier period
+     - at most 0.1
+     - 0.038
+     - 0.038
+     - 0.053
+     - V
+     - startup
+     - schematic blocks, extracted core
+   * - output_skew
+     - Largest difference of td_fall and td_rise over inputs of -1.6 to +1.6 uA
+     - at most 25
+     - 6.2
+     - 6.2
+     - 16.8
+     - ns
+     - output_comparator
+     - schematic
+   * - duty_mismatch_margin
+     - Zero-input duty sigma under mismatch at tt, with room below the specification's 1 pp for the extracted core
+     - at most 0.85 (sigma)
+     - 
+     - 0.733
+     - 
+     - pp
+     - zero
+     - schematic blocks, extracted core
+   * - carrier_mismatch
+     - Carrier sigma under mismatch at tt as a share of its mean, so that the corner spread and one sigma stay inside 75 to 125 kHz
+     - at most 0.03 (sigma/mean)
+     - 
+     - 0.027
+     - 
+     - ratio
+     - zero
+     - schematic blocks, extracted core
+   * - supply_current_mismatch
+     - Supply current of every mismatch sample at tt below the specification's 40 uA
+     - at most 40 (every sample)
+     - 30.3
+     - 
+     - 34.7
+     - uA
+     - zero
+     - schematic blocks, extracted core
+   * - supply_current_corners
+     - Supply current with the bench currents at every corner, not only at 1.2 V and 27 C
+     - at most 40
+     - 31.2
+     - 32.7
+     - 34.3
+     - uA
+     - zero
+     - schematic blocks, extracted core
+   * - supply_current_target
+     - Supply current at tt within the design target, 6 uA below the specification's limit
+     - at most 34
+     - 
+     - 32.7
+     - 
+     - uA
+     - zero
+     - schematic blocks, extracted core
+   * - carrier_margin
+     - Carrier at least 3% inside the specification's 75 to 125 kHz at every corner
+     - 77.3 to 121.2
+     - 79.4
+     - 96.5
+     - 110.8
+     - kHz
+     - zero
+     - schematic blocks, extracted core
+   * - ramp_bow_up
+     - Bow of the rising ramp of the triangle in the closed loop, compander and integrator together
+     - -2 to 2
+     - -1.64
+     - -0.71
+     - 0.95
+     - %
+     - integrator
+     - schematic blocks, extracted core
+   * - ramp_bow_down
+     - Bow of the falling ramp of the triangle in the closed loop
+     - -2 to 2
+     - 0.23
+     - 1.10
+     - 1.21
+     - %
+     - integrator
+     - schematic blocks, extracted core
+   * - tone_thd_target
+     - THD of the 1 kHz, 3.2 uApp tone on transistors within 1%, the design target below the specification's 3%
+     - at most 1
+     - 
+     - 0.80
+     - 
+     - %
+     - tone
+     - schematic blocks, extracted core
+   * - amplifier_offset
+     - Input amplifier's copy error at zero input, budget line of the zero-input duty
+     - -6 to 6
+     - -0.48
+     - 0.67
+     - 3.09
+     - nA
+     - amplifier
+     - schematic
+   * - carrier
+     - Carrier frequency at zero input, integrator core extracted, other blocks schematic
+     - 75 to 125
+     - 79.4
+     - 96.5
+     - 110.8
+     - kHz
+     - zero
+     - extracted core, analog configuration
+
 .. end generated
 
 Transfer and distortion
@@ -143,14 +475,105 @@ the model's duty at the same corner (``make model_sweeps``).
 .. image:: plots/transfer.png
 
 .. generated transfer
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Duty against a static input, zero bench
+   :header-rows: 1
+
+   * - input (uA)
+     - duty, ss_cold (%)
+     - duty, tt (%)
+     - duty, ff_hot (%)
+     - iin, ss_cold (V)
+     - iin, tt (V)
+     - iin, ff_hot (V)
+   * - -2.0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.381
+     - 0.337
+     - 0.289
+   * - -1.6
+     - 11.04
+     - 11.25
+     - 10.83
+     - 0.382
+     - 0.338
+     - 0.291
+   * - -1.2
+     - 21.24
+     - 20.97
+     - 20.15
+     - 0.382
+     - 0.339
+     - 0.292
+   * - -0.8
+     - 31.44
+     - 30.82
+     - 29.65
+     - 0.383
+     - 0.340
+     - 0.293
+   * - -0.4
+     - 41.36
+     - 40.47
+     - 39.19
+     - 0.384
+     - 0.340
+     - 0.294
+   * - +0.0
+     - 51.13
+     - 49.92
+     - 48.55
+     - 0.384
+     - 0.341
+     - 0.295
+   * - +0.4
+     - 60.91
+     - 59.37
+     - 57.87
+     - 0.384
+     - 0.341
+     - 0.296
+   * - +0.8
+     - 70.91
+     - 69.06
+     - 67.44
+     - 0.385
+     - 0.342
+     - 0.297
+   * - +1.2
+     - 81.58
+     - 79.32
+     - 77.46
+     - 0.385
+     - 0.342
+     - 0.298
+   * - +1.6
+     - 91.65
+     - 88.98
+     - 87.01
+     - 0.385
+     - 0.342
+     - 0.300
+   * - +2.0
+     - 100.00
+     - 100.00
+     - 96.42
+     - 0.386
+     - 0.343
+     - 0.301
+
 .. end generated
 
 At -2.0 uA the pulses vanish at every corner, and at +2.0 uA they merge into
 a steady high level at ss_cold and tt. The slope from 1.2 to 1.6 uA would
 give pulses or gaps of 140 to 160 ns there (past 100% at ss_cold), which the
 output stage loses, so the linear range of the transistors ends just inside
-the 4 uApp full scale. The model keeps 2 to 3% and
-94 to 97% there at tt and ff_hot. At ss_cold the model holds pdm low at
+the 4 uApp full scale. The model keeps 2 to 3% and 94 to 97% there at tt and
+ff_hot. At ss_cold the model holds pdm low at
 +2.0 uA from power-up, because its output waits for itri_out to exceed the
 input copy once, as the transistors' power-up hold does, and the input copy
 lies above the top of the triangle. The summing node moves by 5 to 12 mV over
@@ -167,6 +590,49 @@ triangle.
 .. image:: plots/thd_amplitude.png
 
 .. generated thd_amplitude
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: THD of a 1 kHz tone against its amplitude, model
+   :header-rows: 1
+
+   * - amplitude (uApp)
+     - THD (h2, h3, h5), ss_cold (%)
+     - THD (h2, h3, h5), tt (%)
+     - THD (h2, h3, h5), ff_hot (%)
+   * - 0.2
+     - 0.008 (0.000, 0.000, 0.000)
+     - 0.011 (0.000, 0.000, 0.000)
+     - 0.074 (0.001, 0.000, 0.000)
+   * - 0.4
+     - 0.013 (0.000, 0.001, 0.000)
+     - 0.031 (0.001, 0.001, 0.000)
+     - 0.045 (0.002, 0.000, 0.000)
+   * - 0.8
+     - 0.048 (0.001, 0.005, 0.000)
+     - 0.081 (0.005, 0.006, 0.000)
+     - 0.074 (0.002, 0.006, 0.000)
+   * - 1.6
+     - 0.208 (0.001, 0.040, 0.001)
+     - 0.281 (0.004, 0.052, 0.001)
+     - 0.286 (0.004, 0.051, 0.000)
+   * - 2.4
+     - 0.662 (0.072, 0.178, 0.012)
+     - 0.632 (0.072, 0.161, 0.012)
+     - 0.651 (0.128, 0.113, 0.030)
+   * - 3.2
+     - 1.133 (0.181, 0.290, 0.157), 0 lost and 1 extra pulses, not a valid per-period figure
+     - 0.582 (0.127, 0.131, 0.111)
+     - 0.690 (0.227, 0.042, 0.096)
+   * - 3.6
+     - 0.529 (0.046, 0.112, 0.167)
+     - 0.512 (0.046, 0.003, 0.181)
+     - 0.777 (0.258, 0.099, 0.155)
+   * - 4
+     - 23.689 (2.974, 2.925, 4.049), 90 lost and 0 extra pulses, not a valid per-period figure
+     - 0.486 (0.098, 0.048, 0.053)
+     - 0.759 (0.277, 0.138, 0.077), 0 lost and 13 extra pulses, not a valid per-period figure
+
 .. end generated
 
 The spectrum of pdm itself for the 1 kHz, 3.2 uApp tone at tt (model) is
@@ -198,11 +664,145 @@ by 10 to 14% from 1.0 to 1.32 V.
 .. image:: plots/supply.png
 
 .. generated supply
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Carrier, zero-input duty and supply current against the supply, zero bench
+   :header-rows: 1
+
+   * - supply
+     - carrier (kHz), ss_cold
+     - carrier (kHz), tt
+     - carrier (kHz), ff_hot
+     - duty (%), ss_cold
+     - duty (%), tt
+     - duty (%), ff_hot
+     - current (uA), ss_cold
+     - current (uA), tt
+     - current (uA), ff_hot
+   * - 1 V
+     - 79.4
+     - 89.7
+     - 100.9
+     - 51.13
+     - 50.27
+     - 48.92
+     - 31.2
+     - 32.0
+     - 33.1
+   * - 1.08 V
+     - 83.1
+     - 92.6
+     - 103.9
+     - 50.91
+     - 50.11
+     - 48.90
+     - 31.5
+     - 32.3
+     - 33.4
+   * - 1.16 V
+     - 85.9
+     - 95.2
+     - 106.4
+     - 50.75
+     - 49.98
+     - 48.78
+     - 31.8
+     - 32.6
+     - 33.7
+   * - 1.24 V
+     - 88.4
+     - 97.6
+     - 108.7
+     - 50.62
+     - 49.86
+     - 48.66
+     - 32.1
+     - 32.8
+     - 34.0
+   * - 1.32 V
+     - 90.7
+     - 99.9
+     - 110.8
+     - 50.50
+     - 49.74
+     - 48.55
+     - 32.3
+     - 33.1
+     - 34.3
+
 .. end generated
 
 .. image:: plots/temperature.png
 
 .. generated temperature
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Carrier, zero-input duty and supply current against temperature, zero bench
+   :header-rows: 1
+
+   * - temperature
+     - carrier (kHz), ss_cold
+     - carrier (kHz), tt
+     - carrier (kHz), ff_hot
+     - duty (%), ss_cold
+     - duty (%), tt
+     - duty (%), ff_hot
+     - current (uA), ss_cold
+     - current (uA), tt
+     - current (uA), ff_hot
+   * - 0 C
+     - 79.4
+     - 96.8
+     - 112.7
+     - 51.13
+     - 50.06
+     - 49.21
+     - 31.2
+     - 32.3
+     - 33.2
+   * - 17.5 C
+     - 79.4
+     - 96.6
+     - 112.3
+     - 51.05
+     - 49.97
+     - 49.10
+     - 31.4
+     - 32.6
+     - 33.5
+   * - 35 C
+     - 79.3
+     - 96.3
+     - 111.9
+     - 50.96
+     - 49.87
+     - 48.96
+     - 31.7
+     - 32.8
+     - 33.7
+   * - 52.5 C
+     - 79.1
+     - 96.1
+     - 111.4
+     - 50.83
+     - 49.76
+     - 48.77
+     - 31.9
+     - 33.1
+     - 34.0
+   * - 70 C
+     - 78.6
+     - 95.9
+     - 110.8
+     - 50.46
+     - 49.61
+     - 48.55
+     - 32.2
+     - 33.3
+     - 34.3
+
 .. end generated
 
 The triangle on the integrator bench at tt (signoff run), with Ithmin and
@@ -213,24 +813,180 @@ Ithmax dotted:
 Bias currents
 -------------
 
-Every current inside the modulator is a ratio of iref, so iref moves the
-supply current but hardly the carrier or the zero-input duty. itun sets the
+Every current inside the modulator except itun is a ratio of iref, so iref
+moves the supply current but hardly the carrier or the zero-input duty. itun sets the
 slope, and the carrier follows it at about 0.85% for each 1%. Each current
 was moved by the stated amount at each corner on the zero bench (``make
 bias``). The nominal rows are the zero bench of the signoff run.
 
 .. generated bias_iref
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: iref moved, zero bench
+   :header-rows: 1
+
+   * - iref change
+     - carrier (kHz), ss_cold
+     - carrier (kHz), tt
+     - carrier (kHz), ff_hot
+     - duty (%), ss_cold
+     - duty (%), tt
+     - duty (%), ff_hot
+     - current (uA), ss_cold
+     - current (uA), tt
+     - current (uA), ff_hot
+   * - -10%
+     - 80.1
+     - 97.0
+     - 111.4
+     - 51.22
+     - 49.98
+     - 48.53
+     - 28.5
+     - 29.9
+     - 31.5
+   * - nominal
+     - 79.4
+     - 96.5
+     - 110.8
+     - 51.13
+     - 49.92
+     - 48.55
+     - 31.2
+     - 32.7
+     - 34.3
+   * - +10%
+     - 78.7
+     - 96.0
+     - 110.2
+     - 51.04
+     - 49.86
+     - 48.56
+     - 33.9
+     - 35.5
+     - 37.1
+
 .. end generated
 
 .. generated bias_itun
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: itun moved, zero bench
+   :header-rows: 1
+
+   * - itun change
+     - carrier (kHz), ss_cold
+     - carrier (kHz), tt
+     - carrier (kHz), ff_hot
+     - duty (%), ss_cold
+     - duty (%), tt
+     - duty (%), ff_hot
+     - current (uA), ss_cold
+     - current (uA), tt
+     - current (uA), ff_hot
+   * - -10%
+     - 72.7
+     - 88.1
+     - 101.3
+     - 51.21
+     - 50.04
+     - 48.72
+     - 30.8
+     - 32.3
+     - 33.8
+   * - -5%
+     - 76.1
+     - 92.3
+     - 106.1
+     - 51.16
+     - 49.98
+     - 48.63
+     - 31.0
+     - 32.5
+     - 34.0
+   * - nominal
+     - 79.4
+     - 96.5
+     - 110.8
+     - 51.13
+     - 49.92
+     - 48.55
+     - 31.2
+     - 32.7
+     - 34.3
+   * - +5%
+     - 82.7
+     - 100.6
+     - 115.5
+     - 51.10
+     - 49.87
+     - 48.46
+     - 31.3
+     - 32.9
+     - 34.5
+   * - +10%
+     - 85.8
+     - 104.6
+     - 120.1
+     - 51.09
+     - 49.81
+     - 48.37
+     - 31.5
+     - 33.1
+     - 34.7
+
 .. end generated
 
 .. generated itun_window
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: itun error that keeps the carrier inside 75 to 125 kHz at every corner, interpolated in the itun sweep
+   :header-rows: 1
+
+   * - case
+     - itun change
+   * - lowest itun, the carrier at 75 kHz
+     - -6.6%
+   * - highest itun, the carrier at 125 kHz
+     - beyond +10.0%, the end of the sweep
+   * - largest error either way
+     - 6.6%
+
 .. end generated
 
 The lower edge, which ss_cold sets, was run as well:
 
 .. generated itun_edge
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Zero bench at the lowest itun
+   :header-rows: 1
+
+   * - itun scale
+     - carrier (kHz), ss_cold
+     - carrier (kHz), tt
+     - carrier (kHz), ff_hot
+     - duty (%), ss_cold
+     - duty (%), tt
+     - duty (%), ff_hot
+     - current (uA), ss_cold
+     - current (uA), tt
+     - current (uA), ff_hot
+   * - 0.935
+     - 75.1
+     - 91.1
+     - 104.7
+     - 51.18
+     - 49.99
+     - 48.66
+     - 30.9
+     - 32.4
+     - 33.9
+
 .. end generated
 
 An itun error of 6.5% either way therefore keeps the carrier inside 75 to
@@ -246,6 +1002,21 @@ iin is the summing node of the shunt-feedback input amplifier. It is held at
 the voltage below, and the source's current adds to the quiescent bias there.
 
 .. generated summing_node
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Summing node voltage at zero input, zero bench, ideal source
+   :header-rows: 1
+
+   * - corner
+     - iin (V)
+   * - ss_cold
+     - 0.384
+   * - tt
+     - 0.341
+   * - ff_hot
+     - 0.295
+
 .. end generated
 
 A source impedance to vss draws the node's voltage over the impedance from
@@ -254,6 +1025,45 @@ each impedance (``make source``), and the duty move is taken against an ideal
 source (1 TOhm).
 
 .. generated source
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Zero-input duty against the source impedance to vss, zero bench
+   :header-rows: 1
+
+   * - source impedance
+     - duty move, ss_cold (pp)
+     - duty move, tt (pp)
+     - duty move, ff_hot (pp)
+   * - ideal (1 TOhm)
+     - +0.00
+     - +0.00
+     - +0.00
+   * - 100 MOhm
+     - -0.09
+     - -0.08
+     - -0.07
+   * - 30 MOhm
+     - -0.31
+     - -0.27
+     - -0.23
+   * - 20 MOhm
+     - -0.47
+     - -0.40
+     - -0.34
+   * - 15 MOhm
+     - -0.62
+     - -0.53
+     - -0.45
+   * - 10 MOhm
+     - -0.93
+     - -0.80
+     - -0.68
+   * - 3 MOhm
+     - -3.12
+     - -2.67
+     - -2.28
+
 .. end generated
 
 The move is proportional to 1/R, and 0.5 pp is reached at 18.7 MOhm at
@@ -262,6 +1072,29 @@ is therefore 20 MOhm, at which the zero bench and the steps bench were run
 again.
 
 .. generated source_steps
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Step rows with a 20 MOhm source, steps bench
+   :header-rows: 1
+
+   * - row
+     - ss_cold
+     - tt
+     - ff_hot
+   * - duty at -1.6 uA (%), at most 15
+     - 10.66
+     - 10.93
+     - 10.57
+   * - duty at +1.6 uA (%), at least 85
+     - 91.30
+     - 88.69
+     - 86.74
+   * - periods without a pulse, 0
+     - 0
+     - 0
+     - 0
+
 .. end generated
 
 Start-up
@@ -273,18 +1106,100 @@ input copy. On the testbench's 10 us ramp this keeps pdm below 0.1 V until the
 first carrier period.
 
 .. generated startup_fast
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Cold start on the 10 us ramp, startup bench of the signoff run
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - supply at the first rising slope edge (V)
+     - 0.606
+     - 0.691
+     - 0.808
+   * - highest pdm before the first rising slope edge (V)
+     - 0.053
+     - 0.038
+     - 0.052
+   * - two whole carrier periods after the end of the ramp (us)
+     - 36.3
+     - 27.4
+     - 21.0
+
 .. end generated
 
 With the supply, iref and itun rising together over 1 ms (``make
 startup_slow``), the latch sets at 0.23 to 0.34 V of supply, but the first
-ramp stalls, because the integrator and the compander have no headroom there.
-The first reversal at the top comes at 0.60 to 0.82 V. Meanwhile the output
-hold has released, and pdm follows the comparison of the stalled Itri with the
-quiescent bias, so it stays high for long stretches before the first carrier
-period. The carrier then settles at its normal frequency
-and duty.
+rising ramp does not reach the top of the window until the supply is at 0.60
+to 0.82 V. Itri and vtri were not probed in this run, so which block holds the
+ramp back at low supply is not known. Meanwhile the output hold has released,
+and pdm follows the comparison of the slow first ramp with the input copy, so
+it stays high for long stretches before the first carrier period. The carrier
+then settles at its normal frequency and duty.
 
 .. generated startup_slow
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Cold start with the supply, iref and itun rising together over 1 ms, startup_slow bench
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - first rising slope edge (us)
+     - 343.9
+     - 243.7
+     - 176.5
+   * - supply there (V)
+     - 0.344
+     - 0.292
+     - 0.233
+   * - highest pdm before it (V)
+     - 0.033
+     - 0.052
+     - 0.228
+   * - pdm first above half the supply (us)
+     - 798.6
+     - 352.2
+     - 223.1
+   * - supply there (V)
+     - 0.798
+     - 0.423
+     - 0.294
+   * - first reversal at the top (us)
+     - 821.3
+     - 580.2
+     - 452.1
+   * - supply there (V)
+     - 0.821
+     - 0.696
+     - 0.597
+   * - time pdm is high before it, from 0.1 V of supply (us)
+     - 16.1
+     - 204.9
+     - 272.6
+   * - third rising slope edge (us)
+     - 856.9
+     - 617.4
+     - 682.8
+   * - supply there (V)
+     - 0.857
+     - 0.741
+     - 0.901
+   * - carrier at the end of the run (kHz)
+     - 79.4
+     - 96.5
+     - 110.8
+   * - zero-input duty at the end of the run (%)
+     - 51.13
+     - 49.92
+     - 48.55
+
 .. end generated
 
 .. image:: plots/startup_slow.png
@@ -306,6 +1221,53 @@ overloads. It is zero where the period that holds the release is already
 within 1 pp.
 
 .. generated overload
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Overload of twice the full-scale peak and recovery, overload bench
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - zero-input duty before the overloads (%)
+     - 51.13
+     - 49.92
+     - 48.56
+   * - duty during +4 uA (%)
+     - 100.00
+     - 100.00
+     - 100.00
+   * - periods without a pulse during +4 uA
+     - 4
+     - 5
+     - 6
+   * - whole periods in +4 uA
+     - 4
+     - 5
+     - 6
+   * - recovery after +4 uA (us)
+     - 16.3
+     - 16.1
+     - 0.0
+   * - duty during -4 uA (%)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - periods without a pulse during -4 uA
+     - 4
+     - 4
+     - 5
+   * - whole periods in -4 uA
+     - 4
+     - 4
+     - 5
+   * - recovery after -4 uA (us)
+     - 7.2
+     - 11.6
+     - 2.2
+
 .. end generated
 
 Supply current by block
@@ -383,6 +1345,57 @@ are the wideband noise of each comparison, one sample a carrier period,
 referred into the band. The full-scale sine is 4 uApp.
 
 .. generated noise
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Input-referred noise, model bench
+   :header-rows: 1
+
+   * - term
+     - ss_cold (pA/rtHz, share)
+     - tt (pA/rtHz, share)
+     - ff_hot (pA/rtHz, share)
+   * - top reversal, sampled
+     - 54.7 (55.7%)
+     - 55.7 (57.6%)
+     - 55.5 (57.0%)
+   * - output crossing, sampled
+     - 45.8 (39.0%)
+     - 44.8 (37.2%)
+     - 45.2 (37.9%)
+   * - bottom reversal, sampled
+     - 11.6 (2.5%)
+     - 11.9 (2.6%)
+     - 12.3 (2.8%)
+   * - capacitor, both legs
+     - 11.2 (2.3%)
+     - 10.6 (2.1%)
+     - 10.1 (1.9%)
+   * - Itri copies, in band
+     - 3.7 (0.25%)
+     - 3.7 (0.25%)
+     - 3.8 (0.26%)
+   * - ratio group, in band
+     - 2.6 (0.12%)
+     - 2.5 (0.12%)
+     - 2.5 (0.12%)
+   * - input amplifier, in band
+     - 1.1 (0.02%)
+     - 1.1 (0.02%)
+     - 1.2 (0.03%)
+   * - total
+     - 73.3
+     - 73.4
+     - 73.4
+   * - in 100 Hz to 8 kHz (nA rms)
+     - 6.51
+     - 6.53
+     - 6.53
+   * - dynamic range (dB)
+     - 46.7
+     - 46.7
+     - 46.7
+
 .. end generated
 
 Model against transistors
@@ -393,6 +1406,41 @@ transistor run at the same corner (preset start, input stepped through 0,
 -1.6 and +1.6 uA). model_gain holds the gains within 10%.
 
 .. generated model
+
+.. written by scripts/datasheet.py from the run folders (make datasheet)
+
+.. list-table:: Model against transistors, model bench
+   :header-rows: 1
+
+   * - figure, model / transistors
+     - ss_cold
+     - tt
+     - ff_hot
+   * - zero-input duty (%)
+     - 50.28 / 51.13
+     - 49.50 / 49.92
+     - 48.38 / 48.56
+   * - carrier (kHz)
+     - 79.6 / 79.4
+     - 96.6 / 96.5
+     - 111.3 / 110.8
+   * - duty at -1.6 uA (%)
+     - 10.70 / 10.55
+     - 11.57 / 11.00
+     - 11.85 / 10.70
+   * - duty at +1.6 uA (%)
+     - 90.10 / 91.66
+     - 87.72 / 89.00
+     - 85.65 / 87.07
+   * - gain (%/uA)
+     - 24.81 / 25.35
+     - 23.80 / 24.37
+     - 23.06 / 23.87
+   * - h2, h3, h5 of the model (% of duty)
+     - 0.181, 0.290, 0.157
+     - 0.127, 0.131, 0.111
+     - 0.227, 0.042, 0.096
+
 .. end generated
 
 Layout
@@ -474,10 +1522,14 @@ layout/snapshot.py. The tables between the comments ``generated`` and ``end
 generated`` in the source of this document are generated and are not edited by
 hand.
 
-Each sweep was run once on the cells and benches of this revision, on 8 cores
-beside other runs. The zero-bench sweeps took 3 to 12 minutes each with four
-or three runs at once (one zero run takes about 100 s on one thread),
-startup_slow about 8 minutes and overload 4 minutes with three runs at once,
-and model_sweeps 139 s on the parameter files of the signoff run. The rows
-that a sweep leaves outside their limits, such as carrier_margin at itun x 0.9
-at ss_cold, are results of the sweep, and the tables above give them as run.
+The tables and plots come from the last run of each target on the cells and
+benches of this revision, on 8 cores beside other runs. With four runs at once
+for source, supply, temperature and transfer and three for the others, the
+wall times were
+about 3 and 7 minutes for the iref and itun sweeps, 2 minutes for the lowest
+itun, 11 and 5 minutes for the two source sweeps, 8, 7 and 13 minutes for
+supply, temperature and transfer, 8 minutes for startup_slow, 4 minutes for
+overload, and 169 s for model_sweeps on the parameter files of the signoff
+run. The rows that a sweep leaves outside their limits, such as carrier_margin
+at itun x 0.9 at ss_cold, are results of the sweep, and the tables above give
+them as run.

@@ -492,8 +492,8 @@ run and printed at every corner, but it gates nothing until it is met.
        the integrator trace stopped at 100 us, one transistor run of 95 us
        from a preset start that steps 0, -1.6 and +1.6 uA, and the noise
        estimate in about 30 s.
-     - In the fourth whole run the model bench took 192, 203 and 205 s at
-       ss_cold, tt and ff_hot, and 171, 191 and 191 s under its fault.
+     - In the fourth whole run the model bench took 180, 196 and 193 s at
+       ss_cold, tt and ff_hot, and 170, 196 and 189 s under its fault.
    * - 35
      - review of the model plan (M2)
      - A fault in a cell is fitted again by the model's own block benches,

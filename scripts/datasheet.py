@@ -103,7 +103,8 @@ def crossing(values, figures, level):
 def itun_window(points, limits=CARRIER_KHZ):
     """Lowest and highest itun scale for which the carrier stays inside limits at every corner.
 
-    Each corner's carrier is interpolated linearly against the scale. Returns
+    The carrier rises with itun, and each corner's carrier is interpolated
+    linearly against the scale. Returns
     (lowest, lowest_reached, highest, highest_reached); a side whose limit no
     corner crosses inside the swept range is the range's end, with reached False,
     so the result never claims more than was run.

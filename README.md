@@ -70,7 +70,7 @@ The model bench prints, beside its rows, the model's and the transistors' figure
 | h2, h3, h5 of the model (%) | 0.181, 0.290, 0.157 | 0.127, 0.131, 0.111 | 0.227, 0.042, 0.096 |
 | h2, h3, h5 of the tone bench (%) | | 0.164, 0.193, 0.160 | |
 
-At tt the model's THD (0.58%) is 0.21 pp below the tone bench's (0.80%), within the 0.3 pp that the model is held to, and each of its harmonics is 0.03 to 0.06 pp below the transistors'. The transistors' duty at ±1.6 uA comes from the model bench's preset-start run, which steps the input, so it differs slightly from the steps bench's. The dynamic range is an estimate from .noise at frozen operating points, because ngspice has no periodic noise analysis. Its largest terms are the wideband noise that the top reversal and the output crossing sample (design note on the noise estimate). The model bench took 192, 203 and 205 s at ss_cold, tt and ff_hot in that run, on one thread each with the other runs beside it.
+At tt the model's THD (0.58%) is 0.21 pp below the tone bench's (0.80%), within the 0.3 pp that the model is held to, and each of its harmonics is 0.03 to 0.06 pp below the transistors'. The transistors' duty at ±1.6 uA comes from the model bench's preset-start run, which steps the input, so it differs slightly from the steps bench's. The dynamic range is an estimate from .noise at frozen operating points, because ngspice has no periodic noise analysis. Its largest terms are the wideband noise that the top reversal and the output crossing sample (design note on the noise estimate). The model bench took 180, 196 and 193 s at ss_cold, tt and ff_hot in that run, on one thread each with the other runs beside it.
 
 The project's own rows hold the block benches and the whole modulator to the budgets of the plan.
 
