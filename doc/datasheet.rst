@@ -1474,7 +1474,7 @@ stretch rows, which signoff/pending lists with their best figures.
   pdm stays high at ss_cold and tt (zero bench). The slope from 1.2 to 1.6 uA
   would put the duty there within 1.7% of 0 or 100% (past 100% at ss_cold), so
   pulses or gaps of 140 to 160 ns are lost, and a full-scale sine clips at its
-  peaks.
+  peaks (design note on the pulses lost at the full-scale peaks).
 - Model: the model holds pdm low at +2.0 uA from power-up at ss_cold, and at
   ff_hot it splits pulses near the bottom of the triangle, which gives the
   extra pulses of the 4.0 uApp tone.
