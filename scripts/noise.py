@@ -19,9 +19,17 @@ import model_params  # noqa: E402
 
 BAND = (100.0, 8e3)
 FULL_SCALE_RMS = 4e-6 / (2 * math.sqrt(2))
+ELECTRON = 1.602176634e-19
 SWEEP = "dec 10 10 1e9"
 # the capacitor legs need only a tenth to once their inverse length, so the sweep is short
 CAPACITOR_SWEEP = "dec 10 1e4 1e6"
+# the probe jumps from the frozen point to the far end of the window, settles, and follows the
+# triangle through the decision, because the decision node's slew depends on the whole ramp before it.
+# the bottom ramp stops early, because itri_low is only about 0.5 uA there
+RAMP_JUMP = 20e-9
+RAMP_SETTLE = 0.6e-6
+RAMP_AFTER = 0.6e-6
+RAMP_STEP = 5e-9
 BLOCKS = r"^\w\.x(window|compander|integrator|amplifier|comparator)\."
 ICONST_SOURCE = r"^\w\.xwindow\.xconst\."
 
@@ -32,10 +40,10 @@ class NoiseError(Exception):
 
 # spectra
 
-def read_raw(path):
-    """Frequency and named vectors of an ngspice binary raw file of one real noise plot."""
+def read_binary(path, axis):
+    """Axis and named vectors of an ngspice binary raw file of one real plot."""
     if not os.path.isfile(path):
-        raise NoiseError(f"no spectrum file {path}")
+        raise NoiseError(f"no raw file {path}")
     with open(path, "rb") as handle:
         data = handle.read()
     head, marker, body = data.partition(b"Binary:\n")
@@ -51,24 +59,40 @@ def read_raw(path):
     except (KeyError, ValueError, IndexError, UnicodeDecodeError) as error:
         raise NoiseError(f"{path}: garbled header ({error})")
     if "complex" in fields.get("Flags", ""):
-        raise NoiseError(f"{path}: complex plot, not a noise spectrum")
-    if len(names) != count or names[:1] != ["frequency"] or points < 2:
+        raise NoiseError(f"{path}: complex plot")
+    if len(names) != count or names[:1] != [axis] or points < 2:
         raise NoiseError(f"{path}: garbled variable list")
     if len(body) != 8 * count * points:
         raise NoiseError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
     values = np.frombuffer(body, dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(values)):
         raise NoiseError(f"{path}: value is not finite")
-    frequency = values[:, 0]
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise NoiseError(f"{path}: frequency does not increase")
     vectors = {}
     for index, name in enumerate(names[1:], 1):
         vectors.setdefault(name, values[:, index])
+    return values[:, 0], vectors
+
+
+def read_raw(path):
+    """Frequency and named vectors of an ngspice binary raw file of one real noise plot."""
+    frequency, vectors = read_binary(path, "frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise NoiseError(f"{path}: frequency does not increase")
     for name in ("onoise_spectrum", "inoise_spectrum"):
         if name not in vectors:
             raise NoiseError(f"{path}: no {name}")
     return frequency, vectors
+
+
+def read_transient(path, names):
+    """Time and the named vectors of an ngspice binary raw file of one transient."""
+    time, vectors = read_binary(path, "time")
+    if np.any(np.diff(time) < 0) or time[0] != 0:
+        raise NoiseError(f"{path}: time does not increase from zero")
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise NoiseError(f"{path}: no {', '.join(missing)}")
+    return time, vectors
 
 
 def device_densities(vectors):
@@ -150,8 +174,9 @@ def coherent_power(frequency, product, delay, low, high):
     """Integral of product(f) cos(2 pi f delay) from low to high.
 
     product is the sum over devices of the magnitudes that one device gives at
-    two events, taken as a power law between the sweep's points. The grid is
-    made fine enough that the cosine turns by at most 1/40 of a cycle a step.
+    two events. It is taken as a power law between the sweep's points, on a grid
+    of 200 points a decade, and as linear within each step of that grid, where
+    the cosine is integrated exactly, so any delay is fine up to the sweep's end.
     """
     frequency = np.asarray(frequency, float)
     product = np.asarray(product, float)
@@ -162,46 +187,131 @@ def coherent_power(frequency, product, delay, low, high):
         raise NoiseError("a product of magnitudes is negative")
     if delay == 0:
         return band_power(frequency, product, low, high)
-    ratio = 1 + 1 / (40 * abs(delay) * high)
-    count = max(2000, int(math.ceil(math.log(high / low) / math.log(ratio))) + 1)
-    grid = np.geomspace(low, high, count)
+    grid = np.geomspace(low, high, max(2, int(math.ceil(200 * math.log10(high / low)))) + 1)
     floor = 1e-300
     values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(product, floor))))
     values[values <= 2 * floor] = 0
-    integrand = values * np.cos(2 * math.pi * grid * delay)
-    return float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid)))
+    omega = 2 * math.pi * abs(delay)
+    a, b = grid[:-1], grid[1:]
+    first, last = values[:-1], values[1:]
+    slope = (last - first) / (b - a)
+    middle, half = omega * (a + b) / 2, omega * (b - a) / 2
+    # differences of sines and cosines as products, so a short delay loses no digits
+    steps = (last * np.sin(omega * b) - first * np.sin(omega * a)) / omega \
+        - slope * 2 * np.sin(middle) * np.sin(half) / omega ** 2
+    return float(np.sum(steps))
 
 
-def event_variances(frequency, products, events, limits, low=BAND[1]):
-    """Input-referred variance of the duty error that the comparisons sample, split by comparison.
+def event_variances(frequency, products, events, low=BAND[1], high=None):
+    """Input-referred variance of the held current sample that each event contributes.
 
-    events are (comparison, weight, time) within one period, weight being the
-    input current per ampere of itri error at that event (negative at the
-    crossings, where itri reading high moves the edge the other way).
-    products[(a, b)] is the sum over devices of the magnitudes that each device
-    gives at comparisons a and b, so a device that moves every itri copy, or
-    every threshold and ibias, by the same ratio adds coherently. Because the
-    weights times the levels sum to zero, its slow part cancels and only its
-    change between events counts, as the loop sees it. Each comparison's
-    density counts up to limits[comparison], and a pair up to the lower limit.
-    The total is shared among the comparisons in proportion to the variance
-    that each would give alone, so no share is negative.
+    events are (name, weight, time) within one period, weight being the input
+    current per ampere of itri error at that event (negative at the crossings,
+    where itri reading high moves the edge the other way). products[(a, b)] is
+    the sum over devices of the magnitudes of the itri error that each device
+    gives at events a and b, so a device that moves every itri copy, or every
+    threshold and ibias, by the same ratio adds coherently. Because the weights
+    times the levels sum to zero, its slow part cancels and only its change
+    between events counts, as the loop sees it. The total is shared among the
+    events in proportion to the variance that each would give alone, so no
+    share is negative.
     """
+    high = frequency[-1] if high is None else high
     total, alone = 0.0, {}
     for first, weight_first, time_first in events:
         for second, weight_second, time_second in events:
             key = (first, second) if (first, second) in products else (second, first)
             if key not in products:
                 raise NoiseError(f"no product of the {first} and {second} magnitudes")
-            high = min(limits[first], limits[second])
             power = weight_first * weight_second * coherent_power(
                 frequency, products[key], time_first - time_second, low, high)
             total += power
             if first == second:
-                alone[first] = alone.get(first, 0.0) + power
+                alone[first] = power
+            if first == second and high == frequency[-1]:
+                tail = weight_first ** 2 * band_power(frequency, products[key], high / 10, high)
+                if tail > 0.02 * power:
+                    raise NoiseError(f"the {first} event's noise does not roll off within the sweep "
+                                     f"({100 * tail / power:.0f}% in its last decade)")
     if total < 0 or sum(alone.values()) <= 0:
         raise NoiseError("sampled variance is not positive")
-    return {name: total * value / sum(alone.values()) for name, value in alone.items()}
+    return {name: total * value / sum(alone.values()) for name, value in alone.items()}, alone
+
+
+def trip_slew(time, voltage, level, start, stop):
+    """Time and signed slope at which voltage first crosses level between start and stop.
+
+    The slope is a straight-line fit to the points within 5% of the level on
+    either side of the crossing, or the crossing step alone where fewer lie there.
+    """
+    time = np.asarray(time, float)
+    voltage = np.asarray(voltage, float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise NoiseError("transient vectors are empty or of unequal length")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 2:
+        raise NoiseError(f"the transient holds no points from {start:.3g} to {stop:.3g} s")
+    above = voltage[inside] >= level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size == 0:
+        raise NoiseError(f"the decision node never crosses {level:.3g} V from {start:.3g} to {stop:.3g} s")
+    k = inside[changes[0]]
+    t1, t2, v1, v2 = time[k], time[k + 1], voltage[k], voltage[k + 1]
+    crossing = t1 + (level - v1) * (t2 - t1) / (v2 - v1) if v2 != v1 else t1
+    window = 0.05 * abs(level)
+    low, high = k, k + 1
+    while low > 0 and abs(voltage[low - 1] - level) <= window:
+        low -= 1
+    while high < time.size - 1 and abs(voltage[high + 1] - level) <= window:
+        high += 1
+    if high - low >= 3:
+        slew = np.polyfit(time[low:high + 1] - crossing, voltage[low:high + 1], 1)[0]
+    else:
+        slew = (v2 - v1) / (t2 - t1)
+    if slew == 0 or np.sign(slew) != np.sign(v2 - v1):
+        raise NoiseError("the decision node's slope at the crossing has no clear sign")
+    return crossing, slew
+
+
+def event_referral(gain, slew, slope):
+    """Factor from a device's density at the decision node to its itri error density at one event.
+
+    The node's small-signal gain |H(f)| from the frozen point holds only as long
+    as the node follows the input. At the event the node passes the trip level
+    with the slew of the ramp, so above the band the density is divided by the
+    large-signal gain slew/slope, where that is the larger. Below it a slow
+    error shifts the event by exactly its own size over the slope, so the
+    large-signal gain is never taken above the low-frequency gain.
+    """
+    gain = np.abs(np.asarray(gain, float))
+    if slope <= 0 or slew == 0 or gain[0] <= 0:
+        raise NoiseError("slope, slew and low-frequency gain must be non-zero")
+    large_signal = min(abs(slew) / slope, gain[0])
+    return 1 / np.maximum(gain, large_signal)
+
+
+def noise_bandwidth(frequency, gain, referral, low=BAND[1], high=None):
+    """Bandwidth over which white input current noise reaches one event whole."""
+    high = frequency[-1] if high is None else high
+    return band_power(frequency, (np.abs(gain) * referral) ** 2, low, high)
+
+
+def jitter(variance, weight, slope):
+    """Rms timing error of one event that gives the held input-current variance alone.
+
+    weight is the input current per ampere of itri error at the event, and a
+    timing error t is an itri error slope t.
+    """
+    if variance < 0 or weight == 0 or slope <= 0:
+        raise NoiseError("variance, weight and slope do not give a timing error")
+    return math.sqrt(variance) / abs(weight) / slope
+
+
+def shot_floor(level, bandwidth):
+    """Rms of the shot noise of two compared currents at the same level over a bandwidth."""
+    if level <= 0 or bandwidth <= 0:
+        raise NoiseError("level and bandwidth must be positive")
+    return math.sqrt(2 * 2 * ELECTRON * level * bandwidth)
 
 
 def sampled_density(variance, rate):
@@ -264,6 +374,32 @@ def largest_first(terms):
     return [(name, value, 100 * value / total) for name, value in ordered]
 
 
+def ramp(start, legs):
+    """PWL points of a probe current that jumps to start, settles and follows the triangle.
+
+    legs are (name, slope, end), each a straight ramp from the last current to
+    end that must pass the frozen point (zero). Returns the points, and for each
+    leg its name, the time at which it passes zero and the time at which it ends.
+    """
+    if not legs:
+        raise NoiseError("a ramp needs at least one leg")
+    points = [(0.0, 0.0), (RAMP_JUMP, start), (RAMP_SETTLE, start)]
+    time, current, windows = RAMP_SETTLE, start, []
+    for name, slope, end in legs:
+        if slope <= 0 or current * end >= 0:
+            raise NoiseError(f"the ramp of {name} does not pass the frozen point")
+        zero = time + abs(current) / slope
+        time += abs(end - current) / slope
+        current = end
+        points.append((time, current))
+        windows.append((name, zero, time))
+    return points, windows
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
 # operating points
 
 class Run:
@@ -271,8 +407,11 @@ class Run:
         self.name, self.output, self.source = name, output, source
 
 
-def deck_control(runs, points, operating_point=False, sweep=SWEEP):
-    """Control block: the noise runs at each point, with the capacitor current printed where asked."""
+def deck_control(runs, points, operating_point=False, sweep=SWEEP, transient=None):
+    """Control block: the noise runs at each point, with the capacitor current printed where asked.
+
+    transient is (name, stop time, vectors), a run after the last point that writes name_tran.raw.
+    """
     lines = [".control", "set filetype=binary"]
     for point, params in points:
         if params:
@@ -286,6 +425,10 @@ def deck_control(runs, points, operating_point=False, sweep=SWEEP):
             lines.append("setplot previous")
             lines.append(f"write {point}_{run.name}.raw")
             lines.append("setplot const")
+    if transient:
+        name, stop, vectors = transient
+        lines.append(f"tran {RAMP_STEP:.3g} {stop:.6g} 0 {RAMP_STEP:.3g}")
+        lines.append(f"write {name}_tran.raw {' '.join(vectors)}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -363,7 +506,19 @@ INBAND = {
     },
 }
 
+# terms that the model adds as one white current at iin; the sampled terms it applies as jitter
+INPUT_TERMS = ("amplifier", "ratio_group", "copies", "capacitor")
+
 POLY_RESISTOR = r"^\w\.xcomparator\.xshunt\."
+
+
+# each comparison: its decision node, the probe on its itri side, and its events with the
+# direction in which the decision node passes its trip level there
+COMPARISONS = {
+    "crossing": ("xcomparator.decision", "iprobe_out", "itri_diode", {"crossing_up": 1, "crossing_down": -1}),
+    "top": ("xwindow.resetq", "iprobe_high", "itri_high", {"top": 1}),
+    "bottom": ("xwindow.setq_b", "iprobe_low", "itri_low", {"bottom": -1}),
+}
 
 
 def estimate(folder, header, netlist, benches, scalars):
@@ -379,62 +534,95 @@ def estimate(folder, header, netlist, benches, scalars):
     if span <= 0 or not 0 < duty < 1:
         raise NoiseError(f"window span {span:.3g} A and zero-input duty {duty:.3g} make no sense")
     turn = 1 / up + 1 / down
-
-    # comparisons, each read at its decision node
-    comparisons = {
-        "crossing": ("v(xcomparator.decision)", "iprobe_out"),
-        "top": ("v(xwindow.resetq)", "iprobe_high"),
-        "bottom": ("v(xwindow.setq_b)", "iprobe_low"),
+    levels = {"crossing": scalars["ibias_a"], "top": scalars["ithmax_a"], "bottom": scalars["ithmin_a"]}
+    ibias, low_end = scalars["ibias_a"], min(down * RAMP_AFTER, 0.6 * scalars["ithmin_a"])
+    ramps = {
+        "crossing": (bottom - ibias, [("crossing_up", up, top - ibias), ("crossing_down", down, -down * RAMP_AFTER)]),
+        "top": (bottom - levels["top"], [("top", up, up * RAMP_AFTER)]),
+        "bottom": (top - levels["bottom"], [("bottom", down, -low_end)]),
     }
-    terms, figures, magnitudes, limits = {}, {}, {}, {}
-    for name, (output, source) in comparisons.items():
+
+    # one period at zero input, from the bottom reversal: weight, time and slope of each event
+    rising = (scalars["ibias_a"] - bottom) / up
+    events = {
+        "bottom": (edge_gain(turn, 1 - duty, period, span), 0.0, down),
+        "crossing_up": (-edge_gain(1 / up, 1.0, period, span), rising, up),
+        "top": (edge_gain(turn, duty, period, span), span / up, up),
+        "crossing_down": (-edge_gain(1 / down, 1.0, period, span), span / up + (top - scalars["ibias_a"]) / down,
+                          down),
+    }
+
+    # each comparison at its decision node: .noise at the frozen point, then the ramp for its slews
+    terms, figures, decision, referral, owner = {}, {}, {}, {}, {}
+    for name, (node, source, probe_node, directions) in COMPARISONS.items():
         with open(os.path.join(benches, f"noise_{name}.cir")) as handle:
             template = handle.read()
-        run = Run("node", output, source)
-        run_deck(folder, name, header, netlist, fixture, template, {}, deck_control([run], [(name, {})]))
+        points, windows = ramp(*ramps[name])
+        template += f"iramp 0 {probe_node} {pwl(points)}\n"
+        vectors = [f"v({node})", "v(vdd)"]
+        control = deck_control([Run("node", f"v({node})", source)], [(name, {})],
+                               transient=(name, points[-1][0], vectors))
+        run_deck(folder, name, header, netlist, fixture, template, {}, control)
         frequency, gain, densities = spectra(folder, f"{name}_node")
         if name == "crossing" and np.max(grouped_power(densities, POLY_RESISTOR)) <= 0:
             raise NoiseError("the kit's poly resistor in the output comparator makes no noise")
+
         to_input = (1 / gain) ** 2
         weight = {"crossing": 1.0, "top": duty, "bottom": 1 - duty}[name]
         for term, pattern in INBAND[name].items():
             power = band_density(frequency, grouped_power(densities, pattern) * to_input)
             terms[term] = terms.get(term, 0.0) + weight ** 2 * power
-        pole = corner_frequency(frequency[frequency >= BAND[0]], gain[frequency >= BAND[0]])
-        limits[name] = 10 * pole
-        magnitudes[name] = {device: density / gain for device, density in densities.items()
-                            if re.search(BLOCKS, device) and not re.search(ICONST_SOURCE, device)}
-        own = sum(value ** 2 for value in magnitudes[name].values())
-        figures[f"{name}_pole_khz"] = pole / 1e3
-        figures[f"{name}_sampled_na"] = math.sqrt(band_power(frequency, own, BAND[1], limits[name])) * 1e9
+        figures[f"{name}_pole_khz"] = corner_frequency(frequency[frequency >= BAND[0]],
+                                                       gain[frequency >= BAND[0]]) / 1e3
 
-    # one period at zero input, from the bottom reversal
-    rising = (scalars["ibias_a"] - bottom) / up
-    events = [
-        ("bottom", edge_gain(turn, 1 - duty, period, span), 0.0),
-        ("crossing", -edge_gain(1 / up, 1.0, period, span), rising),
-        ("top", edge_gain(turn, duty, period, span), span / up),
-        ("crossing", -edge_gain(1 / down, 1.0, period, span), span / up + (top - scalars["ibias_a"]) / down),
-    ]
+        time, trace = read_transient(os.path.join(folder, f"{name}_tran.raw"), vectors)
+        level = 0.5 * trace["v(vdd)"][0]
+        for event, zero, stop in windows:
+            slope = events[event][2]
+            crossing, slew = trip_slew(time, trace[f"v({node})"], level, zero - 0.2e-6, stop)
+            if np.sign(slew) != directions[event]:
+                raise NoiseError(f"{event}: the decision node moves the wrong way at its trip level")
+            referral[event] = event_referral(gain, slew, slope)
+            owner[event] = name
+            figures[f"{event}_slew_v_us"] = abs(slew) * 1e-6
+            figures[f"{event}_delay_ns"] = (crossing - zero) * 1e9
+            figures[f"{event}_gain_ratio"] = abs(slew) / slope / abs(gain[0])
+            figures[f"{event}_bandwidth_mhz"] = noise_bandwidth(frequency, gain, referral[event]) / 1e6
+        decision[name] = {device: density for device, density in densities.items()
+                          if re.search(BLOCKS, device) and not re.search(ICONST_SOURCE, device)}
+
+    # sampled terms, every device taken coherently over the four events
     products = {}
-    names = list(comparisons)
+    names = list(events)
     for k, first in enumerate(names):
         for second in names[k:]:
-            common = set(magnitudes[first]) & set(magnitudes[second])
-            products[(first, second)] = sum(magnitudes[first][device] * magnitudes[second][device]
-                                            for device in common)
-    for name, variance in event_variances(frequency, products, events, limits).items():
-        label = "crossing" if name == "crossing" else f"reversal_{name}"
-        terms[label] = sampled_density(variance, 1 / period)
+            one, other = decision[owner[first]], decision[owner[second]]
+            common = set(one) & set(other)
+            products[(first, second)] = referral[first] * referral[second] * sum(
+                one[device] * other[device] for device in common)
+    shares, alone = event_variances(frequency, products, [(name, events[name][0], events[name][1])
+                                                          for name in names])
+    jitters, floor = {}, 0.0
+    for name in names:
+        weight, _, slope = events[name]
+        label = name if name.startswith("crossing") else f"reversal_{name}"
+        terms[label] = sampled_density(shares[name], 1 / period)
+        jitters[name] = jitter(shares[name], weight, slope)
+        figures[f"{name}_na"] = math.sqrt(shares[name]) / abs(weight) * 1e9
+        figures[f"{name}_alone_na"] = math.sqrt(alone[name]) / abs(weight) * 1e9
+        shot = shot_floor(levels[owner[name]], figures[f"{name}_bandwidth_mhz"] * 1e6)
+        figures[f"{name}_floor_na"] = shot * 1e9
+        floor += (weight * shot) ** 2
+    figures["dr_floor_db"] = dynamic_range_db(sampled_density(floor, 1 / period))
 
     # capacitor over both legs of each pulse
     # every block device counts here: the pair and its follower loop, the slope mirror, the steering
     # and dump devices, and the compander and references through vconst. the servo and the bench's
     # own sources hold the frozen point only, so they are left out
-    levels = [bottom, scalars["ibias_a"], top]
+    legs = [bottom, scalars["ibias_a"], top]
     points = []
     for slope_level, direction in ((1, "up"), (0, "down")):
-        for k, level in enumerate(levels):
+        for k, level in enumerate(legs):
             points.append((f"capacitor_{direction}{k}", {"slope_level": slope_level, "itri_target": f"{level:.6g}"}))
     with open(os.path.join(benches, "noise_capacitor.cir")) as handle:
         template = handle.read()
@@ -444,7 +632,7 @@ def estimate(folder, header, netlist, benches, scalars):
     capacitor = 0.0
     for direction, slope in (("up", up), ("down", down)):
         currents, densities, capacitor_currents = [], [], []
-        for k, level in enumerate(levels):
+        for k, level in enumerate(legs):
             point = f"capacitor_{direction}{k}"
             icap, itri = read_op(os.path.join(folder, f"{point}_op.txt"))
             if abs(itri - level) > 0.02 * level:
@@ -466,7 +654,7 @@ def estimate(folder, header, netlist, benches, scalars):
         figures[f"capacitor_{direction}_mid_pa_rthz"] = math.sqrt(densities[1]) * 1e12
         figures[f"capacitor_{direction}_mid_na"] = abs(capacitor_currents[1]) * 1e9
     terms["capacitor"] = capacitor
-    return terms, figures, duty
+    return terms, figures, duty, jitters
 
 
 def main(argv=None):
@@ -483,13 +671,18 @@ def main(argv=None):
             raise NoiseError("SIGNOFF_NETLIST is not set or missing")
         if not header or not os.path.isfile(header):
             raise NoiseError("SIGNOFF_HEADER is not set or missing")
-        terms, figures, duty = estimate(folder, header, netlist, os.path.join(root, "benches"), scalars)
+        terms, figures, duty, jitters = estimate(folder, header, netlist, os.path.join(root, "benches"), scalars)
         total = sum(terms.values())
         ordered = largest_first(terms)
+        dr = dynamic_range_db(total)
+        white = sum(terms[name] for name in INPUT_TERMS)
     except (NoiseError, model_params.ParamError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"dr_db = {dynamic_range_db(total):.4g}")
+    print(f"dr_analytic_db = {dr:.4g}")
+    print(f"noise_input_pa_rthz = {math.sqrt(white) * 1e12:.4g}")
+    for name in ("bottom", "crossing_up", "top", "crossing_down"):
+        print(f"noise_jitter_{name}_ns = {jitters[name] * 1e9:.4g}")
     print(f"noise_total_pa_rthz = {math.sqrt(total) * 1e12:.4g}")
     print(f"noise_total_na_rms = {math.sqrt(total * (BAND[1] - BAND[0])) * 1e9:.4g}")
     for name, value, share in ordered:

@@ -14,8 +14,8 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 BOLTZMANN = 1.380649e-23
 
 
-def write_raw(path, frequency, vectors, points=None):
-    names = ["frequency"] + list(vectors)
+def write_raw(path, frequency, vectors, points=None, axis="frequency"):
+    names = [axis] + list(vectors)
     lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {points or len(frequency)}", "Variables:"]
     lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
@@ -57,6 +57,15 @@ def test_coherent_power_of_one_pole():
     assert noise.coherent_power(frequency, product, delay, 8e3, 1e7) == pytest.approx(expected, rel=0.01)
 
 
+def test_coherent_power_of_a_long_delay_to_a_high_frequency():
+    frequency = grid()
+    pole, delay = 3e6, 7.5e-6
+    product = 1e-24 / (1 + (frequency / pole) ** 2)
+    fine = np.linspace(8e3, 1e9, 20_000_001)
+    expected = np.trapezoid(1e-24 / (1 + (fine / pole) ** 2) * np.cos(2 * math.pi * fine * delay), fine)
+    assert noise.coherent_power(frequency, product, delay, 8e3, 1e9) == pytest.approx(expected, rel=0.02, abs=1e-22)
+
+
 def test_coherent_power_rejects_bad_input():
     frequency = grid()
     with pytest.raises(noise.NoiseError):
@@ -71,61 +80,160 @@ def events_of_one_period(period=10e-6, duty=0.5):
     turn = 2 / slope
     return [
         ("bottom", noise.edge_gain(turn, 1 - duty, period, span), 0.0),
-        ("crossing", -noise.edge_gain(1 / slope, 1.0, period, span), period / 4),
+        ("crossing_up", -noise.edge_gain(1 / slope, 1.0, period, span), period / 4),
         ("top", noise.edge_gain(turn, duty, period, span), period / 2),
-        ("crossing", -noise.edge_gain(1 / slope, 1.0, period, span), 3 * period / 4),
+        ("crossing_down", -noise.edge_gain(1 / slope, 1.0, period, span), 3 * period / 4),
     ]
 
 
 def products_of(magnitudes):
-    names = ["crossing", "top", "bottom"]
+    names = ["bottom", "crossing_up", "top", "crossing_down"]
     return {(first, second): magnitudes[first] * magnitudes[second]
             for k, first in enumerate(names) for second in names[k:]}
 
 
-def test_one_comparison_alone_is_its_own_variance():
+def one_pole(frequency, pole, level=1e-12):
+    return level / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def test_one_event_alone_is_its_own_variance():
     frequency = grid()
     zero = np.zeros(81)
-    density = np.full(81, 2e-12)
-    limits = {"crossing": 1e7, "top": 1e7, "bottom": 1e7}
-    terms = noise.event_variances(frequency, products_of({"crossing": zero, "top": density, "bottom": zero}),
-                                  events_of_one_period(), limits)
-    assert terms["top"] == pytest.approx(0.5 ** 2 * 4e-24 * (1e7 - 8e3), rel=1e-6)
-    assert terms["crossing"] == 0 and terms["bottom"] == 0
+    density = one_pole(frequency, 1e6, 2e-12)
+    magnitudes = {"bottom": zero, "crossing_up": zero, "top": density, "crossing_down": zero}
+    shares, alone = noise.event_variances(frequency, products_of(magnitudes), events_of_one_period())
+    expected = 0.5 ** 2 * 4e-24 * 1e6 * (math.pi / 2 - math.atan(8e3 / 1e6))
+    assert shares["top"] == pytest.approx(expected, rel=0.01)
+    assert alone["top"] == pytest.approx(expected, rel=0.01)
+    assert shares["crossing_up"] == 0 and shares["bottom"] == 0
 
 
 def test_common_ratio_cancels_below_the_carrier():
     frequency = grid()
-    shape = 1e-12 * np.sqrt(1e3 / frequency)
-    levels = {"bottom": 0.5e-6, "crossing": 2.5e-6, "top": 4.5e-6}
-    limits = {"crossing": 2e4, "top": 2e4, "bottom": 2e4}
-    common = noise.event_variances(frequency, products_of({name: level / 1e-6 * shape for name, level in levels.items()}),
-                                   events_of_one_period(), limits)
-    alone = sum(noise.event_variances(
-        frequency, products_of({other: (level / 1e-6 * shape if other == name else np.zeros(81))
-                                for other, level in levels.items()}),
-        events_of_one_period(), limits)[name] for name in levels)
-    assert 0 <= sum(common.values()) < 0.05 * alone
+    shape = one_pole(frequency, 2e4, 1e-12) * np.sqrt(1e3 / frequency)
+    levels = {"bottom": 0.5e-6, "crossing_up": 2.5e-6, "top": 4.5e-6, "crossing_down": 2.5e-6}
+    common, alone = noise.event_variances(
+        frequency, products_of({name: level / 1e-6 * shape for name, level in levels.items()}),
+        events_of_one_period())
+    assert 0 <= sum(common.values()) < 0.05 * sum(alone.values())
 
 
 def test_common_noise_at_high_frequency_adds_as_if_independent():
     frequency = grid()
-    density = np.full(81, 1e-12)
-    magnitudes = {"bottom": density, "crossing": density, "top": density}
-    limits = {"crossing": 1e8, "top": 1e8, "bottom": 1e8}
+    density = np.where(frequency < 1e8, 1e-12, 0.0)
+    magnitudes = {name: density for name in ("bottom", "crossing_up", "top", "crossing_down")}
     events = events_of_one_period()
-    common = sum(noise.event_variances(frequency, products_of(magnitudes), events, limits, low=1e7).values())
+    common, _ = noise.event_variances(frequency, products_of(magnitudes), events, low=1e7, high=1e8)
     independent = sum(weight ** 2 for _, weight, _ in events) * 1e-24 * (1e8 - 1e7)
-    assert common == pytest.approx(independent, rel=0.02)
+    assert sum(common.values()) == pytest.approx(independent, rel=0.02)
+
+
+def test_noise_that_does_not_roll_off_fails():
+    frequency = grid()
+    flat = np.full(81, 1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.event_variances(frequency, products_of({name: flat for name in
+                                                      ("bottom", "crossing_up", "top", "crossing_down")}),
+                              events_of_one_period())
 
 
 def test_missing_product_fails():
     frequency = grid()
-    products = products_of({"crossing": np.ones(81), "top": np.ones(81), "bottom": np.ones(81)})
-    del products[("crossing", "top")]
+    products = products_of({name: one_pole(frequency, 1e6) for name in
+                            ("bottom", "crossing_up", "top", "crossing_down")})
+    del products[("crossing_up", "top")]
     with pytest.raises(noise.NoiseError):
-        noise.event_variances(frequency, products, events_of_one_period(),
-                              {"crossing": 1e6, "top": 1e6, "bottom": 1e6})
+        noise.event_variances(frequency, products, events_of_one_period())
+
+
+# decision node and slew
+
+def test_one_pole_node_voltage():
+    frequency = np.logspace(1, 10, 181)
+    density, pole = 3e-18, 2e5
+    node = density / (1 + (frequency / pole) ** 2)
+    assert noise.band_power(frequency, node, 10, 1e10) == pytest.approx(density * pole * math.pi / 2, rel=0.01)
+
+
+def test_slew_of_a_known_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    rising = np.clip(0.6 + 2e7 * (time - 0.4e-6), 0, 1.2)
+    crossing, slew = noise.trip_slew(time, rising, 0.6, 0.2e-6, 1e-6)
+    assert crossing == pytest.approx(0.4e-6, abs=1e-12)
+    assert slew == pytest.approx(2e7, rel=1e-6)
+    crossing, slew = noise.trip_slew(time, 1.2 - rising, 0.6, 0.2e-6, 1e-6)
+    assert slew == pytest.approx(-2e7, rel=1e-6)
+
+
+def test_slew_of_a_curved_edge_is_its_local_slope():
+    time = np.linspace(0, 1e-6, 20001)
+    voltage = 1.2 / (1 + np.exp(-(time - 0.5e-6) / 20e-9))
+    _, slew = noise.trip_slew(time, voltage, 0.6, 0, 1e-6)
+    assert slew == pytest.approx(1.2 / (4 * 20e-9), rel=0.01)
+
+
+def test_transient_without_a_crossing_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(noise.NoiseError):
+        noise.trip_slew(time, np.full(101, 0.1), 0.6, 0, 1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.trip_slew(time, np.linspace(0, 1.2, 101), 0.6, 0.8e-6, 1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.trip_slew(time, np.linspace(0, 1.2, 50), 0.6, 0, 1e-6)
+
+
+def test_known_slew_gives_the_known_jitter():
+    frequency = grid()
+    gain = one_pole(frequency, 1e6, 1e8)
+    slope, slew = 0.8, 4e7
+    referral = noise.event_referral(gain, slew, slope)
+    node = 2e-6 * np.ones(81)
+    assert referral[-1] * node[-1] == pytest.approx(node[-1] * slope / slew)
+    assert referral[0] == pytest.approx(1 / 1e8)
+    sigma_v, weight = 0.05, 0.5
+    variance = (weight * sigma_v * slope / slew) ** 2
+    assert noise.jitter(variance, weight, slope) == pytest.approx(sigma_v / slew)
+    assert noise.jitter(variance, -weight, slope) == pytest.approx(sigma_v / slew)
+    with pytest.raises(noise.NoiseError):
+        noise.event_referral(gain, 0.0, slope)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(variance, 0.0, slope)
+
+
+def test_large_signal_gain_stops_at_the_low_frequency_gain():
+    frequency = grid()
+    gain = one_pole(frequency, 1e6, 1e8)
+    referral = noise.event_referral(gain, 1e9, 0.8)
+    assert np.allclose(referral, 1 / 1e8)
+
+
+def test_noise_bandwidth_of_one_pole_and_of_a_fast_node():
+    frequency = np.logspace(1, 10, 181)
+    pole = 1e6
+    gain = one_pole(frequency, pole, 1e8)
+    quasi_static = noise.event_referral(gain, 1e8 * 0.8, 0.8)
+    assert noise.noise_bandwidth(frequency, gain, quasi_static) == pytest.approx(
+        pole * (math.pi / 2 - math.atan(8e3 / pole)), rel=0.01)
+    fast = noise.event_referral(gain, 0.25e8 * 0.8, 0.8)
+    corner = pole * math.sqrt(15)
+    expected = corner - 8e3 + 16 * pole * (math.pi / 2 - math.atan(corner / pole))
+    assert noise.noise_bandwidth(frequency, gain, fast) == pytest.approx(expected, rel=0.01)
+
+
+def test_shot_floor_of_two_currents():
+    assert noise.shot_floor(4e-6, 1e6) == pytest.approx(math.sqrt(4 * 1.602176634e-19 * 4e-6 * 1e6))
+    with pytest.raises(noise.NoiseError):
+        noise.shot_floor(4e-6, 0)
+
+
+def test_ramp_follows_the_triangle_through_zero():
+    points, windows = noise.ramp(-2e-6, [("up", 1.0, 2e-6), ("down", 0.5, -1e-6)])
+    assert points[:3] == [(0.0, 0.0), (noise.RAMP_JUMP, -2e-6), (noise.RAMP_SETTLE, -2e-6)]
+    assert windows[0] == pytest.approx(("up", noise.RAMP_SETTLE + 2e-6, noise.RAMP_SETTLE + 4e-6))
+    assert windows[1][1] == pytest.approx(noise.RAMP_SETTLE + 8e-6)
+    assert points[-1] == pytest.approx((noise.RAMP_SETTLE + 10e-6, -1e-6))
+    with pytest.raises(noise.NoiseError):
+        noise.ramp(1e-6, [("up", 1.0, 2e-6)])
 
 
 def test_one_over_f_over_band():
@@ -267,6 +375,23 @@ def test_non_finite_spectrum_fails(tmp_path):
     write_raw(path, grid(), {"inoise_spectrum": values, "onoise_spectrum": np.ones(81)})
     with pytest.raises(noise.NoiseError):
         noise.read_raw(str(path))
+
+
+def test_transient_file(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    path = tmp_path / "tran.raw"
+    write_raw(path, time, {"v(decision)": time * 1e6, "v(vdd)": np.full(11, 1.2)}, axis="time")
+    read_time, vectors = noise.read_transient(str(path), ["v(decision)", "v(vdd)"])
+    assert np.allclose(read_time, time) and np.allclose(vectors["v(decision)"], time * 1e6)
+    with pytest.raises(noise.NoiseError):
+        noise.read_transient(str(path), ["v(resetq)"])
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(str(path))
+    write_raw(path, time[::-1], {"v(decision)": time}, axis="time")
+    with pytest.raises(noise.NoiseError):
+        noise.read_transient(str(path), ["v(decision)"])
+    with pytest.raises(noise.NoiseError):
+        noise.read_transient(str(tmp_path / "absent.raw"), ["v(decision)"])
 
 
 def test_garbled_operating_point_fails(tmp_path):
