@@ -138,4 +138,4 @@ Three faults are planted by signoff's fault check, each a patch in tests/faults 
 | layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture (doc/plots/integrator_layout.png) |
 | signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |
 | tests | tests of the measurement scripts, their input cases, and the planted faults |
-| doc | the datasheet and its plots, the design review table, the model, the crossings, the mismatch and supply split, and the notes on design failures |
+| doc | the datasheet and its plots, the design review table, the model, the crossings, the mismatch and supply split, the noise budget by events, and the notes on design failures |
