@@ -33,13 +33,70 @@ interpolated linearly in u inside its segment. A request of the latch is
 applied td_high_s or td_low_s after it rises and drops as soon as it falls.
 When it is applied inside the step, the step is split there, so the new ramp
 starts at the interpolated time. Output edges are placed at the crossing time
-plus td_rise or td_fall, looked up at iin_copy/scale and never below zero. An
-edge that falls due no later than an edge still waiting replaces it, as a
-transport delay does. The loop computes each step before time passes over it,
-so every edge appears at its own time to 1 ps.
+plus td_rise or td_fall, looked up at iin_copy/scale and never below zero.
+
+The output delay is inertial. A crossing that comes while the edge of the
+previous crossing still waits cancels that edge and makes none of its own, so
+a pulse or a gap shorter than the output delay never reaches ``pdm``, as the
+output comparator and its buffer would not pass it. With a transport delay a
+pair of crossings 42 ps apart at ss_cold once left a 17 ps pulse, because
+td_rise and td_fall differ (design note on the runt pulse in the model). The
+loop computes each step before time passes over it, so every edge appears at
+its own time to 1 ps.
 
 ``pdm`` is low from time zero until itri_out has first risen above iin_copy
 with the supply and iref above their release levels.
+
+Noise
+-----
+
+The model carries the modulator's noise as seeded Gaussian errors, sized from
+the noise estimate of the same corner. Each of the four events of a period
+gets its own independent draw: the bottom reversal (td_low_s), the output
+crossing on the rising ramp (td_fall), the top reversal (td_high_s) and the
+output crossing on the falling ramp (td_rise). The draw is added to the
+event's delay, and a delay that would fall below zero is held at zero. The
+input noise is added to ``iin`` by the run driver as a white current in the
+audio band. White samples every 100 ns pass a second-order Butterworth
+low-pass at 30 kHz, so the density is flat within 0.5% up to 8 kHz and stays
+off the carrier's sidebands.
+
+The draws use the SplitMix64 mix of a counter and the Box-Muller transform.
+``$dist_normal`` of Icarus is not used, because its stream carries excess
+power at low frequency (design note on the model's noise source). The model
+starts its counter from the seed, and the run driver starts the input's
+counter from a fixed other value mixed with the seed, so the two streams are
+independent. With every size at zero, or without the noise plusargs, the
+model makes exactly the trace that it makes without noise.
+
+.. list-table:: Noise plusargs
+   :header-rows: 1
+
+   * - Plusarg
+     - Read by
+     - Meaning
+   * - ``+noise_jitter_bottom_ns=``
+     - model
+     - rms timing error of the bottom reversal, ns
+   * - ``+noise_jitter_crossing_up_ns=``
+     - model
+     - rms timing error of the output crossing on the rising ramp, ns
+   * - ``+noise_jitter_top_ns=``
+     - model
+     - rms timing error of the top reversal, ns
+   * - ``+noise_jitter_crossing_down_ns=``
+     - model
+     - rms timing error of the output crossing on the falling ramp, ns
+   * - ``+noise_input_pa_rthz=``
+     - run driver
+     - one-sided white density of the input current, pA/rtHz
+   * - ``+seed=``
+     - model and run driver
+     - decimal seed of up to 9 digits, required when any size is above zero
+
+The names are those of the noise estimate's figures. A size that is negative
+or not a number, a seed that is not decimal digits, or a size above zero
+without a seed stops the run with ``$fatal``.
 
 Parameter file
 --------------
@@ -88,19 +145,29 @@ reads it.
      - 0
 
 vdd is the file's vdd_v, iref is 0.475 uA, and itun is 570 nA scaled by
-(temp_c + 273.15)/300.15. A numeric plusarg that python's ``float()`` would
-refuse stops the run.
+(temp_c + 273.15)/300.15. The noise plusargs (section Noise) are taken as
+well. A numeric plusarg that python's ``float()`` would refuse stops the run.
 
 Self-checking bench
 -------------------
 
-``model/pdm_modulator_check.sv`` runs two models from power-up, with vdd, iref
-and itun ramped from zero over 10 us and the latches unknown, one at zero
-input and one at +0.8 uA. It stops with ``$fatal`` on an unknown ``pdm`` or
-``pdm_b``, or on a ``pdm_b`` that is not the complement of ``pdm``, at any time
-after 60 us. At 160 us it judges the whole carrier periods between the first
-and the last rising edge after 60 us and prints PASS only when every check
-holds.
+``model/pdm_modulator_check.sv`` runs three models from power-up, with vdd,
+iref and itun ramped from zero over 10 us and the latches unknown, one at zero
+input, one at +0.8 uA and one whose input is bumped. It stops with ``$fatal``
+on an unknown ``pdm`` or ``pdm_b``, or on a ``pdm_b`` that is not the
+complement of ``pdm``, at any time after 60 us. At 160 us it judges the whole
+carrier periods between the first and the last rising edge after 60 us and
+prints PASS only when every check holds.
+
+The third model tests the inertial output. After 60 us, 500 ns into a gap of
+``pdm``, its input is raised to +1.6 uA for 700 ns, which lifts iin_copy above
+itri_out and must give a pulse. The time from the bump to the pulse's rising
+edge is taken as the output delay. 500 ns into a later gap the input is
+raised for 10 ns, one step of the model, and that pulse must not appear when
+the output delay is longer than 10 ns. The rising edge of the bump has the
+shorter delay (td_rise at 4 uA against td_fall at 2.4 uA), so a transport
+delay would keep a runt there. On the ideal file, which has no delays, both
+bumps must appear.
 
 .. list-table:: Checks of the self-checking bench
    :header-rows: 1
@@ -115,6 +182,75 @@ holds.
      - 48 to 52 %
    * - duty at +0.8 uA
      - above the duty at zero input
+   * - bump of 700 ns in a gap
+     - a pulse (two edges), delayed by less than 700 ns
+   * - bump of 10 ns in a gap
+     - no edge when the output delay is above 10 ns, else a pulse
+
+Model bench
+-----------
+
+The model bench (``scripts/model_bench.py``) fits the parameter file at its
+corner, reads the noise estimate's figures and runs the model on the runs
+below, all from the preset start. The noise is off in the runs of THD and
+gain, so those figures are the same as without noise, and on in the two runs
+of the dynamic range, with fixed seeds.
+
+.. list-table:: Model runs of the model bench
+   :header-rows: 1
+
+   * - Run
+     - Input
+     - Noise
+     - Window
+     - Figures
+   * - tone
+     - 1 kHz, 3.2 uApp
+     - off
+     - ten tone periods from 100 us
+     - thd_pct, thd_exact_pct, h2, h3, h5
+   * - static
+     - -1.6, 0 and +1.6 uA
+     - off
+     - whole periods from 30 to 100 us
+     - duty, carrier, gain
+   * - idle
+     - zero
+     - on, seed 1
+     - 20 ms from 100 us
+     - dr_db, model_idle_noise_na_rms
+   * - full scale
+     - 1 kHz, 4 uApp (2.0 uA peak)
+     - on, seed 2
+     - 20 ms from 100 us
+     - dr_db, model_full_scale_pct
+
+thd_pct is the per-period fit of ``scripts/pwm.py``, which takes each carrier
+period's duty as a uniform sample of the tone. thd_exact_pct is the THD of the
+pulse train itself, harmonics 2 to 8 of the tone over the same ten periods,
+each read on its own 100 Hz bin of the exact spectrum (``scripts/spectrum.py``).
+The per-period fit holds for a tone far below the carrier, as 1 kHz is against
+80 to 110 kHz, and the two figures then agree. At 8 kHz the fit's h6 to h8
+fall on the carrier's sidebands, and it reads 1.7 to 3% where the exact
+spectrum's in-band harmonics stay near -50 dB, so a tone near the top of the
+band must be judged by the exact spectrum.
+
+dr_db is the power of the full-scale tone, read on its bin, over the power of
+the idle channel from 100 Hz to 8 kHz. The idle channel's power is summed over
+the 50 Hz bins of the 20 ms record as a trapezoid, each bin divided by the
+window's noise bandwidth (2.004 bins), with the record's mean taken off first
+so that the main lobe of zero frequency leaves the lowest bins. The full-scale
+tone includes the pulses that are lost at its peaks (design note on the
+full-scale peaks). model_idle_noise_na_rms refers the idle channel's noise to
+the input by the gain of the full-scale tone, for comparison with the noise
+estimate's noise_total_na_rms. dr_analytic_db is the noise estimate's own
+figure, printed beside dr_db.
+
+The bench needs dr_analytic_db and the five sizes of section Noise from the
+noise estimate, and stops with an error when one is missing, when a size is
+not a finite number above zero, or when dr_analytic_db is not finite. The two
+runs of the dynamic range took 27 s at tt, and the bench prints the time of
+each part.
 
 Datasheet sweeps
 ----------------
@@ -164,7 +300,8 @@ reads ``held low``.
 
 The spectrum is that of the pulse train itself over the ten tone periods of
 the fit. It is computed from the edge times as the sum of the transforms of
-the rectangular pulses, so nothing is resampled and nothing aliases. The
+the rectangular pulses (``scripts/spectrum.py``), so nothing is resampled and
+nothing aliases. The
 minimum 4-term Blackman-Harris window is applied in closed form, because the
 carrier and its sidebands do not fall on the 100 Hz bins of the record, and
 the window holds their leakage 92 dB below them. Every component therefore

@@ -376,6 +376,11 @@ module pdm_modulator (
   real edge_time[$];
   bit edge_level[$];
 
+  // timing noise, one seeded gaussian draw at each event, none unless asked for
+  real jitter_bottom_s = 0.0, jitter_top_s = 0.0, jitter_up_s = 0.0, jitter_down_s = 0.0;
+  real delay_high_s, delay_low_s;
+  longint unsigned jitter_state;
+
   function real ramp_value(input real x);
     if (x < ramp_low || x >= ramp_high) begin
       find_segment(latch == SET ? RAMP_UP : RAMP_DOWN, x);
@@ -458,12 +463,48 @@ module pdm_modulator (
     return t + fraction * h;
   endfunction
 
-  // a later edge due no later than a waiting one replaces it, as a transport delay does
+  // Gaussian draws by Box-Muller on the SplitMix64 mix of a counter (Steele, Lea and Flood, Fast
+  // splittable pseudorandom number generators, OOPSLA 2014). $dist_normal is not used, because its
+  // stream carries excess power at low frequency, which scatters the in-band noise of a 20 ms record
+  // by tens of percent. Every draw advances its counter by two steps of GOLDEN.
+  localparam longint unsigned GOLDEN = 64'h9e3779b97f4a7c15;
+
+  function automatic real uniform_at(input longint unsigned counter);
+    longint unsigned z;
+    z = counter;
+    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
+    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
+    z = z ^ (z >> 31);
+    return (real'(z >> 11) + 1.0) * 2.0 ** -53;
+  endfunction
+
+  function automatic real normal_at(input longint unsigned counter);
+    return $sqrt(-2.0 * $ln(uniform_at(counter + GOLDEN)))
+         * $cos(2.0 * 3.141592653589793 * uniform_at(counter + 2 * GOLDEN));
+  endfunction
+
+  function real gaussian(input real sigma);
+    if (sigma == 0.0) return 0.0;
+    jitter_state += 2 * GOLDEN;
+    return sigma * normal_at(jitter_state);
+  endfunction
+
+  function real draw_delay(input real delay, input real sigma);
+    real drawn;
+    if (sigma == 0.0) return delay;
+    drawn = delay + gaussian(sigma);
+    return drawn > 0.0 ? drawn : 0.0;
+  endfunction
+
+  // An edge that comes while the opposite edge still waits cancels both, as an inertial delay
+  // does, because the comparator and its buffer cannot pass a pulse shorter than their delay.
   task schedule_edge(input real time_s, input bit level);
-    while (edge_time.size() > 0 && edge_time[edge_time.size() - 1] >= time_s) begin
+    if (edge_time.size() > 0) begin
       void'(edge_time.pop_back());
       void'(edge_level.pop_back());
+      return;
     end
+    if (level == pdm) return;
     edge_time.push_back(time_s);
     edge_level.push_back(level);
   endtask
@@ -495,7 +536,8 @@ module pdm_modulator (
     set_now = below_low;
     if (reset_now && !reset_request) begin
       reset_pending = 1;
-      reset_due = t + td_high_s;
+      reset_due = t + delay_high_s;
+      delay_high_s = draw_delay(td_high_s, jitter_top_s);
     end
     if (!reset_now) begin
       reset_pending = 0;
@@ -503,7 +545,8 @@ module pdm_modulator (
     end
     if (set_now && !set_request) begin
       set_pending = 1;
-      set_due = t + td_low_s;
+      set_due = t + delay_low_s;
+      delay_low_s = draw_delay(td_low_s, jitter_bottom_s);
     end
     if (!set_now) begin
       set_pending = 0;
@@ -517,7 +560,8 @@ module pdm_modulator (
     real delay;
     if (below != below_copy && armed && scale > 0.0) begin
       delay = interpolate(below ? TD_RISE : TD_FALL, copy_level / scale);
-      schedule_edge(t + (delay > 0.0 ? delay : 0.0), below);
+      delay = draw_delay(delay > 0.0 ? delay : 0.0, below ? jitter_down_s : jitter_up_s);
+      schedule_edge(t + delay, below);
     end
     below_copy = below;
     if (!below && !supply_low) armed = 1;
@@ -567,12 +611,12 @@ module pdm_modulator (
 
       // a request applied inside the segment, or a reset let go while set is applied, ends it early
       t_cut = t_next;
-      if (high_crosses && !above_high && !supply_low && cross_high + td_high_s < t_cut)
-        t_cut = cross_high + td_high_s;
+      if (high_crosses && !above_high && !supply_low && cross_high + delay_high_s < t_cut)
+        t_cut = cross_high + delay_high_s;
       if (high_crosses && above_high && !supply_low && set_applied && cross_high < t_cut)
         t_cut = cross_high;
-      if (low_crosses && !below_low && cross_low + td_low_s < t_cut)
-        t_cut = cross_low + td_low_s;
+      if (low_crosses && !below_low && cross_low + delay_low_s < t_cut)
+        t_cut = cross_low + delay_low_s;
       if (t_cut < t_next) begin
         t_next = t_cut;
         advance(t_next - t);
@@ -605,6 +649,34 @@ module pdm_modulator (
     if (latch == UNKNOWN) event_step = -1;
   endtask
 
+  // numbers given as plusargs are read as the parameter file's are
+  function real plusarg_number(input string name, input real fallback);
+    string text;
+    if (!$value$plusargs({name, "=%s"}, text)) return fallback;
+    if (read_number(text) != 0) $fatal(1, "pdm_modulator: +%s=%s is not a number", name, text);
+    return number_value;
+  endfunction
+
+  task read_noise();
+    string text;
+    jitter_bottom_s = 1e-9 * plusarg_number("noise_jitter_bottom_ns", 0.0);
+    jitter_up_s = 1e-9 * plusarg_number("noise_jitter_crossing_up_ns", 0.0);
+    jitter_top_s = 1e-9 * plusarg_number("noise_jitter_top_ns", 0.0);
+    jitter_down_s = 1e-9 * plusarg_number("noise_jitter_crossing_down_ns", 0.0);
+    if (jitter_bottom_s < 0.0 || jitter_up_s < 0.0 || jitter_top_s < 0.0 || jitter_down_s < 0.0)
+      $fatal(1, "pdm_modulator: a timing noise must not be negative");
+    jitter_state = 0;
+    if ($value$plusargs("seed=%s", text)) begin
+      if (text.len() == 0 || text.len() > 9) $fatal(1, "pdm_modulator: +seed=%s is not a seed", text);
+      for (int k = 0; k < text.len(); k++)
+        if (!is_digit(text[k])) $fatal(1, "pdm_modulator: +seed=%s is not a seed", text);
+      jitter_state = text.atoi();
+    end else if (jitter_bottom_s + jitter_up_s + jitter_top_s + jitter_down_s > 0.0)
+      $fatal(1, "pdm_modulator: timing noise needs a +seed=");
+    delay_high_s = draw_delay(td_high_s, jitter_top_s);
+    delay_low_s = draw_delay(td_low_s, jitter_bottom_s);
+  endtask
+
   int step_index;
   real step_end_ns, tau_next, ramp_next, u_next;
 
@@ -613,6 +685,7 @@ module pdm_modulator (
   initial begin
     pdm = 1'b0;
     read_parameters();
+    read_noise();
     u_floor = table_x[table_first[COMPANDER]];
     u_high = u_of_ratio($ln(ithmax_a / iconst_a));
     u_low = u_of_ratio($ln(ithmin_a / iconst_a));

@@ -7,6 +7,11 @@ module pdm_modulator_run;
   localparam real IREF_A = 0.475e-6;
   localparam real ITUN_A = 570e-9;
 
+  // input noise: white samples every 100 ns through a 2nd-order Butterworth low-pass at 30 kHz,
+  // which keeps the density flat over the audio band and off the carrier's sidebands
+  localparam real NOISE_STEP_NS = 100.0;
+  localparam real NOISE_CORNER_HZ = 30e3;
+
   real vdd = 0.0, vss = 0.0, iref = 0.0, itun = 0.0, iin = 0.0;
   logic pdm, pdm_b;
 
@@ -15,6 +20,10 @@ module pdm_modulator_run;
   int preset, fd;
   bit writing = 0;
   real vdd_final, itun_final, level, omega_ns;
+  real noise_density, noise_sigma, noise_now = 0.0;
+  real b0, a1, a2, x1 = 0.0, x2 = 0.0, y1 = 0.0, y2 = 0.0;
+  longint unsigned noise_state;
+  int count;
 
   pdm_modulator dut (.vdd(vdd), .vss(vss), .iref(iref), .itun(itun), .iin(iin), .pdm(pdm), .pdm_b(pdm_b));
 
@@ -36,6 +45,36 @@ module pdm_modulator_run;
     return dut.number_value;
   endfunction
 
+  // the model's own draws start from the seed itself, so the input starts from another state
+  task start_noise();
+    string text;
+    real k, norm;
+    noise_density = 0.0;
+    if ($value$plusargs("noise_input_pa_rthz=%s", text)) noise_density = plusarg_number("noise_input_pa_rthz", text);
+    if (noise_density < 0.0) $fatal(1, "pdm_modulator_run: +noise_input_pa_rthz= must not be negative");
+    if (noise_density == 0.0) return;
+    if (!$value$plusargs("seed=%s", text)) $fatal(1, "pdm_modulator_run: input noise needs a +seed=");
+    noise_state = 64'h5851f42d4c957f2d ^ text.atoi();
+    noise_sigma = 1e-12 * noise_density * $sqrt(0.5e9 / NOISE_STEP_NS);
+    k = $tan(PI * NOISE_CORNER_HZ * NOISE_STEP_NS * 1e-9);
+    norm = 1.0 / (1.0 + $sqrt(2.0) * k + k * k);
+    b0 = k * k * norm;
+    a1 = 2.0 * (k * k - 1.0) * norm;
+    a2 = (1.0 - $sqrt(2.0) * k + k * k) * norm;
+  endtask
+
+  function real next_noise();
+    real x, y;
+    noise_state += 2 * dut.GOLDEN;
+    x = noise_sigma * dut.normal_at(noise_state);
+    y = b0 * (x + 2.0 * x1 + x2) - a1 * y1 - a2 * y2;
+    x2 = x1;
+    x1 = x;
+    y2 = y1;
+    y1 = y;
+    return y;
+  endfunction
+
   initial begin
     string text;
     stop_s = 0.0;
@@ -54,6 +93,7 @@ module pdm_modulator_run;
       preset = text == "1";
     end
     if (stop_s <= 0.0) $fatal(1, "pdm_modulator_run: +stop_s= must be positive");
+    start_noise();
     fd = $fopen(out_path, "w");
     if (fd == 0) $fatal(1, "pdm_modulator_run: cannot write %s", out_path);
 
@@ -73,9 +113,15 @@ module pdm_modulator_run;
       #10;
     end
     if (tone_hz != 0.0 && iin_amp != 0.0)
-      forever begin
-        iin = iin_dc + iin_amp * $sin(omega_ns * $realtime);
+      for (count = 0; 1; count++) begin
+        if (noise_density > 0.0 && count % 10 == 0) noise_now = next_noise();
+        iin = iin_dc + iin_amp * $sin(omega_ns * $realtime) + noise_now;
         #10;
+      end
+    else if (noise_density > 0.0)
+      forever begin
+        iin = iin_dc + next_noise();
+        #(NOISE_STEP_NS);
       end
   end
 

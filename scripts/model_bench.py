@@ -2,12 +2,14 @@
 """Model bench: fits the real-number model at the corner, runs it, and holds it against the transistors.
 
 Runs as a signoff command bench in $SIGNOFF_DIR. The block runs write the
-parameter file, Icarus runs the model on the tone and on three static inputs,
-one transistor run steps the whole modulator through the same inputs, and the
-noise estimate reads the same parameter file. Figures are printed as
-'name = number' lines.
+parameter file, the noise estimate reads it and sizes the model's noise,
+Icarus runs the model on the tone, on three static inputs and on the idle and
+full-scale runs of the dynamic range, and one transistor run steps the whole
+modulator through the static inputs. Figures are printed as 'name = number'
+lines.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -17,6 +19,7 @@ import loop_gain
 import model_fit
 import model_sim
 import pwm
+import spectrum
 
 ROOT = os.getcwd()
 
@@ -29,6 +32,19 @@ TONE_START_S = 100e-6
 TONE_PERIODS = 10
 STATIC_STOP_S = 100e-6
 STATIC_START_S = 30e-6
+
+# dynamic range: idle channel against a full-scale sine on a bin of the record, noise on, fixed seeds
+BAND_HZ = (100.0, 8e3)
+RANGE_TONE_HZ = 1e3
+FULL_SCALE_A = 2.0e-6
+RANGE_START_S = TONE_START_S
+RANGE_WINDOW_S = 20e-3
+IDLE_SEED = 1
+FULL_SCALE_SEED = 2
+HARMONICS = range(2, 9)
+
+# figures that the model needs from the noise estimate
+NOISE_FIGURES = ("dr_analytic_db",) + model_sim.NOISE
 
 # each segment holds at least one whole period at the slowest carrier (79 kHz at ss_cold)
 SETTLE_S = 3e-6
@@ -74,12 +90,34 @@ def model_runs(folder, params):
     stop = TONE_START_S + TONE_PERIODS / TONE_HZ + 50e-6
     tone = model_sim.pdm_trace(folder, params, stop, iin_amp=TONE_AMPLITUDE_A, tone_hz=TONE_HZ, name="model_tone")
     figures = pwm.thd(tone, TONE_HZ, TONE_START_S, TONE_PERIODS)
+    duration = TONE_PERIODS / TONE_HZ
+    intervals, low, high = spectrum.read_train(tone, TONE_START_S, duration)
+    figures["thd_exact_pct"], _, _ = spectrum.harmonic_distortion(intervals, TONE_START_S, duration, TONE_HZ,
+                                                                 high, low, HARMONICS)
     static = {}
     for level in INPUTS_A:
         path = model_sim.pdm_trace(folder, params, STATIC_STOP_S, iin_dc=level, name=f"model_static_{level * 1e6:+.1f}")
         time_s, (pdm,) = pwm.read_wrdata(path, 1)
         static[level] = pwm.segment_duty(time_s, pdm, STATIC_START_S, STATIC_STOP_S)
     return figures, static
+
+
+def dynamic_range(folder, params, noise_figures):
+    """Dynamic range from the spectra of the idle and the full-scale run, with the model's noise on."""
+    noise = {name: noise_figures[name] for name in model_sim.NOISE}
+    stop = RANGE_START_S + RANGE_WINDOW_S + 50e-6
+    idle = model_sim.pdm_trace(folder, params, stop, name="model_idle", noise=noise, seed=IDLE_SEED)
+    full = model_sim.pdm_trace(folder, params, stop, iin_amp=FULL_SCALE_A, tone_hz=RANGE_TONE_HZ,
+                               name="model_full_scale", noise=noise, seed=FULL_SCALE_SEED)
+    intervals, low, high = spectrum.read_train(idle, RANGE_START_S, RANGE_WINDOW_S)
+    power = spectrum.band_power(intervals, RANGE_START_S, RANGE_WINDOW_S, *BAND_HZ, high, low)
+    intervals, low, high = spectrum.read_train(full, RANGE_START_S, RANGE_WINDOW_S)
+    _, tone, _ = spectrum.harmonic_distortion(intervals, RANGE_START_S, RANGE_WINDOW_S, RANGE_TONE_HZ, high, low)
+    return {
+        "dr_db": spectrum.dynamic_range_db(tone, power),
+        "model_full_scale_pct": 100 * tone / (high - low),
+        "model_idle_noise_na_rms": 1e9 * math.sqrt(power) * FULL_SCALE_A / tone,
+    }
 
 
 def gain(duties):
@@ -118,8 +156,16 @@ def noise(folder, params):
     if result.returncode != 0:
         raise BenchError(f"the noise estimate failed, see noise.log: {result.stderr.strip()}")
     figures = read_figures(result.stdout)
-    if "dr_db" not in figures:
-        raise BenchError("the noise estimate printed no dr_db")
+    missing = [name for name in NOISE_FIGURES if name not in figures]
+    if missing:
+        raise BenchError("the noise estimate printed no " + ", ".join(missing))
+    for name in model_sim.NOISE:
+        if not 0 < figures[name] < math.inf:
+            raise BenchError(f"the noise estimate printed {name} = {figures[name]}, which sizes no noise")
+    if not math.isfinite(figures["dr_analytic_db"]):
+        raise BenchError("the noise estimate printed no finite dr_analytic_db")
+    # dr_db is the model's own figure
+    figures.pop("dr_db", None)
     return figures
 
 
@@ -138,10 +184,15 @@ def main():
         seconds["fit"] = time.monotonic() - start
 
         start = time.monotonic()
+        noise_figures = noise(folder, params)
+        seconds["noise"] = time.monotonic() - start
+
+        start = time.monotonic()
         tone, static = model_runs(os.path.join(folder, "model"), params)
         seconds["model"] = time.monotonic() - start
         model_duties = {level: result["duty_pct"] for level, result in static.items()}
         figures["thd_pct"] = tone["thd_pct"]
+        figures["thd_exact_pct"] = tone["thd_exact_pct"]
         for name in ("duty_h2_pct", "duty_h3_pct", "duty_h5_pct", "duty_fundamental_pct", "duty_mean_pct"):
             figures[f"model_{name}"] = tone[name]
         figures["model_duty_zero_pct"] = model_duties[0.0]
@@ -149,6 +200,11 @@ def main():
         figures["model_duty_positive_pct"] = model_duties[INPUTS_A[2]]
         figures["model_carrier_khz"] = static[0.0]["carrier_khz"]
         figures["model_gain_pct_ua"] = gain(model_duties)
+
+        start = time.monotonic()
+        figures.update(dynamic_range(os.path.join(folder, "model"), params, noise_figures))
+        figures["dr_analytic_db"] = noise_figures["dr_analytic_db"]
+        seconds["dynamic range"] = time.monotonic() - start
 
         start = time.monotonic()
         transistor = transistor_steps(folder, header, netlist)
@@ -160,10 +216,7 @@ def main():
         figures["transistor_carrier_khz"] = transistor[0.0]["carrier_khz"]
         figures["transistor_gain_pct_ua"] = gain(duties)
         figures["gain_error_pct"] = gain_error(figures["model_gain_pct_ua"], figures["transistor_gain_pct_ua"])
-
-        start = time.monotonic()
-        figures.update(noise(folder, params))
-        seconds["noise"] = time.monotonic() - start
+        figures.update({name: value for name, value in noise_figures.items() if name not in figures})
     except (BenchError, model_fit.FitError, loop_gain.LoopError, model_sim.SimulationError, pwm.MeasurementError,
             OSError, subprocess.SubprocessError) as error:
         print(f"error: {error}", file=sys.stderr)

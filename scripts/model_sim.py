@@ -9,6 +9,9 @@ MODEL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model")
 RUN = ("pdm_modulator.sv", "pdm_modulator_run.sv")
 CHECK = ("pdm_modulator.sv", "pdm_modulator_check.sv")
 FAILURE = re.compile(r"\b(FATAL|ERROR|FAIL)\b")
+# plusargs of the noise, named as the noise estimate's figures
+NOISE = ("noise_input_pa_rthz", "noise_jitter_bottom_ns", "noise_jitter_crossing_up_ns", "noise_jitter_top_ns",
+         "noise_jitter_crossing_down_ns")
 
 
 class SimulationError(Exception):
@@ -57,11 +60,22 @@ def run(executable, plusargs, log=None, out=None):
     return out
 
 
-def pdm_trace(folder, params, stop_s, iin_dc=0.0, iin_amp=0.0, tone_hz=0.0, preset=1, name="pdm"):
-    """Compile the run driver into folder, run it and return the path of the pdm trace."""
+def pdm_trace(folder, params, stop_s, iin_dc=0.0, iin_amp=0.0, tone_hz=0.0, preset=1, name="pdm",
+              noise=None, seed=None):
+    """Compile the run driver into folder, run it and return the path of the pdm trace.
+
+    noise maps each name of NOISE to its size, and needs a seed.
+    """
     executable = compile_model(folder)
     plusargs = {"params": params, "stop_s": f"{stop_s:.9g}", "iin_dc": f"{iin_dc:.9g}",
                 "iin_amp": f"{iin_amp:.9g}", "tone_hz": f"{tone_hz:.9g}", "preset": preset}
+    if noise is not None:
+        if set(noise) != set(NOISE):
+            raise SimulationError("the noise needs exactly " + ", ".join(NOISE))
+        if not isinstance(seed, int) or seed < 0:
+            raise SimulationError("the noise needs a seed of zero or more")
+        plusargs.update({key: f"{value:.9g}" for key, value in noise.items()})
+        plusargs["seed"] = seed
     return run(executable, plusargs, log=os.path.join(folder, f"{name}.log"),
                out=os.path.join(folder, f"{name}.txt"))
 

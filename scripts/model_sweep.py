@@ -21,6 +21,7 @@ import model_bench  # noqa: E402
 import model_params  # noqa: E402
 import model_sim  # noqa: E402
 import pwm  # noqa: E402
+import spectrum  # noqa: E402
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
 AMPLITUDES_UAPP = (0.2, 0.4, 0.8, 1.6, 2.4, 3.2, 3.6, 4.0)
@@ -31,102 +32,11 @@ SPECTRUM_STOP_HZ = 500e3
 # icarus runs at once, compile and simulation alike
 PROCESSES = 2
 
-# minimum 4-term Blackman-Harris window, sidelobes at -92 dB (Harris, On the use of windows
-# for harmonic analysis with the discrete Fourier transform, Proc. IEEE 66, 1978)
-WINDOW = (0.35875, 0.48829, 0.14128, 0.01168)
-MAIN_LOBE_BINS = 4
-# levels are written no lower than this, because an exact zero has no decibel value
-FLOOR_DB = -200.0
-
-
 class SweepError(Exception):
     pass
 
 
 # spectrum
-
-def rectangular_transform(starts, ends, frequencies):
-    """Fourier transform of unit pulses from starts to ends, summed over the pulses."""
-    widths = ends - starts
-    centres = 0.5 * (starts + ends)
-    result = np.empty(len(frequencies), dtype=complex)
-    for first in range(0, len(frequencies), 256):
-        chunk = frequencies[first:first + 256, None]
-        terms = widths * np.sinc(chunk * widths) * np.exp(-2j * np.pi * chunk * centres)
-        result[first:first + 256] = terms.sum(axis=1)
-    return result
-
-
-def pulse_spectrum(intervals, start, duration, frequencies, high=1.0, low=0.0):
-    """Amplitude of each sinusoidal component of a pulse train, from its edge times.
-
-    intervals holds the start and end of each high pulse. The train is low
-    elsewhere. The window runs from start for duration and is the minimum
-    4-term Blackman-Harris window, written as a sum of complex exponentials at
-    multiples of 1/duration, so the windowed transform is a sum of shifted
-    transforms of the pulses clipped to the window, each summed in closed form
-    over the pulses. Nothing is resampled, so nothing aliases. A component that
-    lies on a multiple of 1/duration is read at its exact amplitude. The carrier
-    and its sidebands do not, and the window holds their leakage 92 dB below
-    them, far under the tone's harmonics. The result is the amplitude of the
-    sinusoid (the mean at zero frequency), in the units of high and low.
-    """
-    intervals = np.asarray(intervals, dtype=float).reshape(-1, 2)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if duration <= 0:
-        raise pwm.MeasurementError("the spectrum window must have a positive length")
-    if not np.all(np.isfinite(intervals)) or np.any(intervals[:, 1] < intervals[:, 0]):
-        raise pwm.MeasurementError("a pulse ends before it starts")
-    if np.any(intervals[1:, 0] < intervals[:-1, 1]):
-        raise pwm.MeasurementError("the pulses overlap or are out of order")
-    if np.any(frequencies < 0):
-        raise pwm.MeasurementError("negative frequency")
-
-    # clip to the window, with time counted from its start
-    starts = np.clip(intervals[:, 0] - start, 0.0, duration)
-    ends = np.clip(intervals[:, 1] - start, 0.0, duration)
-    keep = ends > starts
-    starts, ends = starts[keep], ends[keep]
-
-    windowed = np.zeros(len(frequencies), dtype=complex)
-    for order, coefficient in enumerate(WINDOW):
-        sign = -1 if order % 2 else 1
-        shifts = (0,) if order == 0 else (order, -order)
-        for shift in shifts:
-            weight = sign * coefficient / len(shifts)
-            shifted = frequencies - shift / duration
-            windowed += weight * ((high - low) * rectangular_transform(starts, ends, shifted)
-                                  + low * rectangular_transform(np.zeros(1), np.full(1, duration), shifted))
-    amplitude = np.abs(windowed) / (WINDOW[0] * duration)
-    return np.where(frequencies > 0, 2 * amplitude, amplitude)
-
-
-def high_intervals(time_s, value):
-    """Start and end of every stretch above the logic level, bounded by the record."""
-    level = pwm.logic_level(value)
-    above = value > level
-    index = np.flatnonzero(above[:-1] != above[1:])
-    before, after = time_s[index], time_s[index + 1]
-    moments = before + (level - value[index]) * (after - before) / (value[index + 1] - value[index])
-    edges = ([time_s[0]] if above[0] else []) + list(moments) + ([time_s[-1]] if above[-1] else [])
-    return np.array(edges).reshape(-1, 2), float(np.min(value)), float(np.max(value))
-
-
-def trace_spectrum(path, start, duration, step_hz, stop_hz):
-    """Frequencies, amplitudes and pulse height of the pulse train in a two-column trace."""
-    time_s, (value,) = pwm.read_wrdata(path, 1)
-    if start < time_s[0] or start + duration > time_s[-1]:
-        raise pwm.MeasurementError(
-            f"{path}: the record from {time_s[0]:.6g} to {time_s[-1]:.6g} s does not cover the window")
-    intervals, low, high = high_intervals(time_s, value)
-    frequencies = step_hz * np.arange(int(round(stop_hz / step_hz)) + 1)
-    return frequencies, pulse_spectrum(intervals, start, duration, frequencies, high, low), high - low
-
-
-def decibels(amplitudes, reference):
-    with np.errstate(divide="ignore"):
-        return np.maximum(20 * np.log10(np.asarray(amplitudes) / reference), FLOOR_DB)
-
 
 def spectrum_summary(frequencies, amplitudes, tone_hz, carrier_hz, guard_hz):
     """The tone, its largest harmonic below 20 kHz and the largest component from 20 kHz to the carrier.
@@ -159,11 +69,11 @@ def spectrum_summary(frequencies, amplitudes, tone_hz, carrier_hz, guard_hz):
     return {
         "tone": float(tone),
         "harmonic_order": worst,
-        "harmonic_db": float(decibels(harmonics[worst], tone)),
+        "harmonic_db": float(spectrum.decibels(harmonics[worst], tone)),
         "band_hz": float(frequencies[largest]),
-        "band_db": float(decibels(amplitudes[largest], tone)),
+        "band_db": float(spectrum.decibels(amplitudes[largest], tone)),
         "carrier_hz": float(frequencies[carrier]),
-        "carrier_db": float(decibels(amplitudes[carrier], tone)),
+        "carrier_db": float(spectrum.decibels(amplitudes[carrier], tone)),
     }
 
 
@@ -272,7 +182,7 @@ def number(value, digits=6):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def write_corner(folder, tones, spectrum, duties):
+def write_corner(folder, tones, lines, duties):
     os.makedirs(folder, exist_ok=True)
     write_csv(os.path.join(folder, "thd.csv"),
               ["amplitude_uapp", "thd_pct", "h2_pct", "h3_pct", "h5_pct", "fundamental_pct", "mean_pct",
@@ -281,10 +191,10 @@ def write_corner(folder, tones, spectrum, duties):
                 number(tone["duty_h3_pct"]), number(tone["duty_h5_pct"]), number(tone["duty_fundamental_pct"]),
                 number(tone["duty_mean_pct"]), tone["missing_pulses"], tone["extra_pulses"]]
                for amplitude, tone in tones.items()])
-    frequencies, amplitudes, tone = spectrum
+    frequencies, amplitudes, tone = lines
     write_csv(os.path.join(folder, "spectrum.csv"), ["frequency_hz", "amplitude_v", "level_db"],
               [[f"{frequency:.1f}", number(amplitude), f"{level:.2f}"]
-               for frequency, amplitude, level in zip(frequencies, amplitudes, decibels(amplitudes, tone))])
+               for frequency, amplitude, level in zip(frequencies, amplitudes, spectrum.decibels(amplitudes, tone))])
     write_csv(os.path.join(folder, "duty.csv"), ["input_ua", "duty_pct", "pdm"],
               [[f"{level:+.1f}", number(result["duty_pct"]), result["pdm"]] for level, result in duties.items()])
 
@@ -307,10 +217,10 @@ def main(argv=None):
             duration = model_bench.TONE_PERIODS / model_bench.TONE_HZ
             # half a bin, so an off-grid carrier is read within 0.25 dB
             step = 0.5 / duration
-            frequencies, amplitudes, height = trace_spectrum(tone["path"], model_bench.TONE_START_S, duration,
-                                                     step, SPECTRUM_STOP_HZ)
+            frequencies, amplitudes, height = spectrum.trace_spectrum(tone["path"], model_bench.TONE_START_S,
+                                                                      duration, step, SPECTRUM_STOP_HZ)
             summary = spectrum_summary(frequencies, amplitudes, model_bench.TONE_HZ, tone["carrier_hz"],
-                                       (MAIN_LOBE_BINS + 1) / duration)
+                                       (spectrum.MAIN_LOBE_BINS + 1) / duration)
             write_corner(os.path.join(arguments.out, corner), tones, (frequencies, amplitudes, summary["tone"]),
                          duties)
             summary["height"] = height

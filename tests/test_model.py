@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_params  # noqa: E402
 import model_sim  # noqa: E402
 import pwm  # noqa: E402
+import spectrum  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 IDEAL = os.path.join(CASES, "model_ideal.params")
@@ -327,3 +329,111 @@ def test_power_up_holds_pdm_low_through_the_ramp(tmp_path):
     first_edge = rows[1, 0]
     assert first_edge > 10e-6
     assert rows[0, 1] == 0.0 and rows[1, 1] == 0.0 and rows[2, 1] == 1.2
+
+
+# inertial output
+
+def test_self_check_catches_a_transport_output(tmp_path):
+    # the recorded tt file's output delays differ enough for a bump of one step to leave a runt
+    source = open(os.path.join(model_sim.MODEL, "pdm_modulator.sv")).read()
+    inertial = source.index("  task schedule_edge(")
+    end = source.index("  endtask", inertial) + len("  endtask")
+    transport = """  task schedule_edge(input real time_s, input bit level);
+    while (edge_time.size() > 0 && edge_time[edge_time.size() - 1] >= time_s) begin
+      void'(edge_time.pop_back());
+      void'(edge_level.pop_back());
+    end
+    edge_time.push_back(time_s);
+    edge_level.push_back(level);
+  endtask"""
+    (tmp_path / "pdm_modulator.sv").write_text(source[:inertial] + transport + source[end:])
+    (tmp_path / "pdm_modulator_check.sv").write_text(
+        open(os.path.join(model_sim.MODEL, "pdm_modulator_check.sv")).read())
+    executable = tmp_path / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(executable), str(tmp_path / "pdm_modulator.sv"),
+                    str(tmp_path / "pdm_modulator_check.sv")], check=True)
+    with pytest.raises(model_sim.SimulationError, match="FAIL  a bump shorter than the output delay is dropped"):
+        model_sim.run(str(executable), {"params": RECORDED_TT})
+
+
+def test_self_check_measures_the_output_delay(tmp_path):
+    text = model_sim.self_check(str(tmp_path), RECORDED_TT)
+    delay = float(re.search(r"output delay ([0-9.]+) ns", text).group(1))
+    assert 200 < delay < 400
+    assert "ok    a bump shorter than the output delay is dropped" in text.splitlines()
+
+
+# noise
+
+NOISE_OFF = dict.fromkeys(model_sim.NOISE, 0.0)
+# a record of 20 ms from 100 us, read from 100 Hz to 40 kHz for the timing noise and to 8 kHz for the input
+RECORD_START, RECORD = 100e-6, 20e-3
+RECORD_STOP = RECORD_START + RECORD + 20e-6
+EDGE_RATE = 2 * 100e3
+HEIGHT = 1.2
+
+
+def noisy_power(tmp_path, params, noise, high_hz, seed=3):
+    path = model_sim.pdm_trace(str(tmp_path), params, RECORD_STOP, noise=dict(NOISE_OFF, **noise), seed=seed)
+    intervals, low, high = spectrum.read_train(path, RECORD_START, RECORD)
+    return spectrum.band_power(intervals, RECORD_START, RECORD, 100.0, high_hz, high, low)
+
+
+def test_zero_noise_leaves_the_run_exactly_as_it_was(tmp_path):
+    plain = model_sim.pdm_trace(str(tmp_path), RECORDED_TT, 1.2e-3, iin_amp=1.6e-6, tone_hz=1e3, name="plain")
+    quiet = model_sim.pdm_trace(str(tmp_path), RECORDED_TT, 1.2e-3, iin_amp=1.6e-6, tone_hz=1e3, name="quiet",
+                                noise=NOISE_OFF, seed=5)
+    assert open(plain).read() == open(quiet).read()
+
+
+def test_same_seed_same_noise(tmp_path):
+    noise = dict(NOISE_OFF, noise_jitter_top_ns=20.0, noise_input_pa_rthz=50.0)
+    first = model_sim.pdm_trace(str(tmp_path), RECORDED_TT, 0.2e-3, name="first", noise=noise, seed=4)
+    again = model_sim.pdm_trace(str(tmp_path), RECORDED_TT, 0.2e-3, name="again", noise=noise, seed=4)
+    other = model_sim.pdm_trace(str(tmp_path), RECORDED_TT, 0.2e-3, name="other", noise=noise, seed=5)
+    assert open(first).read() == open(again).read()
+    assert open(first).read() != open(other).read()
+
+
+# With 100 ns output and window delays the ideal modulator keeps every draw of 5 ns above zero delay.
+# A crossing moved by t moves the area by HEIGHT t. A reversal moved by t lengthens the period by 2 t
+# at equal ramps, and moves the area of the period by 2 t times the duty (one half), so each event
+# adds the one-sided density 2 fc (HEIGHT sigma)^2.
+@pytest.mark.parametrize("names", [
+    ("noise_jitter_crossing_up_ns", "noise_jitter_crossing_down_ns"),
+    ("noise_jitter_top_ns",),
+    ("noise_jitter_bottom_ns",),
+])
+def test_timing_noise_gives_its_density(tmp_path, names):
+    params = with_delays(tmp_path, "delays.params", 100e-9, 100e-9, 100e-9, 100e-9)
+    sigma = 5e-9
+    power = noisy_power(tmp_path, params, dict.fromkeys(names, 1e9 * sigma), 40e3)
+    expected = len(names) * EDGE_RATE / 2 * 2 * (HEIGHT * sigma) ** 2 * (40e3 - 100.0)
+    assert power == pytest.approx(expected, rel=0.2)
+
+
+def test_input_noise_gives_its_density_through_the_gain(tmp_path):
+    density = 200e-12
+    power = noisy_power(tmp_path, IDEAL, {"noise_input_pa_rthz": 1e12 * density}, 8e3)
+    gain = HEIGHT / (ITHMAX - ITHMIN)
+    assert power == pytest.approx((gain * density) ** 2 * (8e3 - 100.0), rel=0.2)
+
+
+@pytest.mark.parametrize("plusargs, message", [
+    ({"noise_jitter_top_ns": "5"}, "needs a \\+seed"),
+    ({"noise_input_pa_rthz": "5"}, "needs a \\+seed"),
+    ({"noise_jitter_top_ns": "5x", "seed": "1"}, "not a number"),
+    ({"noise_jitter_bottom_ns": "-1", "seed": "1"}, "must not be negative"),
+    ({"noise_input_pa_rthz": "-1", "seed": "1"}, "must not be negative"),
+    ({"noise_jitter_top_ns": "5", "seed": "1.5"}, "not a seed"),
+])
+def test_garbled_or_unseeded_noise_fails(run_executable, tmp_path, plusargs, message):
+    with pytest.raises(model_sim.SimulationError, match=message):
+        model_sim.run(run_executable, dict(params=IDEAL, stop_s="1e-6", **plusargs), out=str(tmp_path / "pdm.txt"))
+
+
+def test_noise_without_every_size_or_a_seed_is_refused(tmp_path):
+    with pytest.raises(model_sim.SimulationError, match="exactly"):
+        model_sim.pdm_trace(str(tmp_path), IDEAL, 1e-6, noise={"noise_jitter_top_ns": 5.0}, seed=1)
+    with pytest.raises(model_sim.SimulationError, match="seed"):
+        model_sim.pdm_trace(str(tmp_path), IDEAL, 1e-6, noise=NOISE_OFF)

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -6,6 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+import model_sim  # noqa: E402
 
 
 def test_gain_from_the_outer_inputs():
@@ -44,3 +46,67 @@ def test_shortened_integrator_bench_is_the_project_bench():
     with open(os.path.join(os.path.dirname(__file__), "..", "benches", "integrator.sp")) as handle:
         assert handle.read().count(old) == 1
     assert "100u" in new
+
+
+# noise estimate's figures
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def interface_figures():
+    with open(os.path.join(CASES, "noise_tt.figures")) as handle:
+        return "".join(line for line in handle if not line.startswith("#"))
+
+
+def fake_noise(monkeypatch, tmp_path, text):
+    """A noise estimate that prints text, in a project root of its own."""
+    (tmp_path / "scripts").mkdir(exist_ok=True)
+    (tmp_path / "scripts" / "noise.py").write_text(f"import sys\nsys.stdout.write({text!r})\n")
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    return model_bench.noise(str(tmp_path), "model.params")
+
+
+def test_noise_figures_of_the_interface_are_passed_on(monkeypatch, tmp_path):
+    figures = fake_noise(monkeypatch, tmp_path, interface_figures() + "dr_db = 46.7\nnoise_total_pa_rthz = 73.4\n")
+    assert figures["dr_analytic_db"] == 46.72
+    assert figures["noise_jitter_top_ns"] == 30.0
+    assert figures["noise_total_pa_rthz"] == 73.4
+    assert "dr_db" not in figures
+
+
+@pytest.mark.parametrize("name", model_bench.NOISE_FIGURES)
+def test_noise_estimate_without_a_figure_fails(monkeypatch, tmp_path, name):
+    text = "".join(line + "\n" for line in interface_figures().splitlines() if not line.startswith(name + " "))
+    with pytest.raises(model_bench.BenchError, match=f"printed no {name}"):
+        fake_noise(monkeypatch, tmp_path, text)
+
+
+@pytest.mark.parametrize("value", ["0", "-3", "nan", "inf"])
+def test_noise_estimate_that_sizes_no_noise_fails(monkeypatch, tmp_path, value):
+    text = interface_figures().replace("noise_jitter_bottom_ns = 7.2", f"noise_jitter_bottom_ns = {value}")
+    with pytest.raises(model_bench.BenchError, match="noise_jitter_bottom_ns"):
+        fake_noise(monkeypatch, tmp_path, text)
+    text = interface_figures().replace("dr_analytic_db = 46.72", "dr_analytic_db = nan")
+    with pytest.raises(model_bench.BenchError, match="dr_analytic_db"):
+        fake_noise(monkeypatch, tmp_path, text)
+
+
+def test_noise_estimate_that_fails_or_garbles_fails(monkeypatch, tmp_path):
+    with pytest.raises(model_bench.BenchError, match="unreadable"):
+        fake_noise(monkeypatch, tmp_path, interface_figures() + "noise of the top\n")
+    (tmp_path / "scripts").mkdir(exist_ok=True)
+    (tmp_path / "scripts" / "noise.py").write_text("import sys\nsys.exit(1)\n")
+    with pytest.raises(model_bench.BenchError, match="failed"):
+        model_bench.noise(str(tmp_path), "model.params")
+
+
+def test_dynamic_range_of_the_ideal_modulator_with_input_noise(tmp_path):
+    # 0.3 V/uA from 1.2 V over the 4 uA window: the full-scale sine reads 0.6 V, and 100 pA/rtHz
+    # reads 0.03 uV/rtHz over 7.9 kHz. The timing noise is too small to count.
+    noise = dict.fromkeys(model_sim.NOISE, 1e-3)
+    noise["noise_input_pa_rthz"] = 100.0
+    figures = model_bench.dynamic_range(str(tmp_path), os.path.join(CASES, "model_ideal.params"), noise)
+    expected = 10 * math.log10(0.6 ** 2 / 2 / ((0.3e6 * 100e-12) ** 2 * (8e3 - 100)))
+    assert figures["dr_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["model_full_scale_pct"] == pytest.approx(50.0, abs=0.5)
+    assert figures["model_idle_noise_na_rms"] == pytest.approx(100e-12 * math.sqrt(7.9e3) * 1e9, rel=0.1)

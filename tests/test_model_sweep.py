@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -8,33 +7,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_sweep  # noqa: E402
 import pwm  # noqa: E402
+import spectrum  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 IDEAL = os.path.join(CASES, "model_ideal.params")
-
-DURATION = 1e-3
-START = 0.2e-3
-PERIOD = DURATION / 10
-STEP_HZ = 0.5 / DURATION
-
-
-def train(duty, period=PERIOD, delay=0.0, first=0.0, stop=1.5e-3):
-    starts = np.arange(first, stop, period) + delay
-    return np.column_stack([starts, starts + duty * period])
-
-
-def spectrum(intervals, stop_hz=100e3, **levels):
-    frequencies = STEP_HZ * np.arange(int(stop_hz / STEP_HZ) + 1)
-    return frequencies, model_sweep.pulse_spectrum(intervals, START, DURATION, frequencies, **levels)
-
-
-def at(frequencies, amplitudes, frequency):
-    return amplitudes[int(round(frequency / STEP_HZ))]
-
-
-def bessel(order, x):
-    angle = np.linspace(0.0, np.pi, 20001)
-    return float(np.trapezoid(np.cos(order * angle - x * np.sin(angle)), angle) / np.pi)
 
 
 def write_trace(path, intervals, stop, high=1.2):
@@ -45,150 +21,6 @@ def write_trace(path, intervals, stop, high=1.2):
     lines.append(f"{stop:.12e} 0")
     path.write_text("\n".join(lines) + "\n")
     return str(path)
-
-
-# spectrum known answers
-
-def test_square_wave_has_odd_harmonics_at_one_over_n():
-    frequencies, amplitudes = spectrum(train(0.5), high=1.2)
-    fundamental = 1.2 * 2 / np.pi
-    assert at(frequencies, amplitudes, 10e3) == pytest.approx(fundamental, rel=1e-9)
-    for order in (3, 5, 7, 9):
-        assert at(frequencies, amplitudes, order * 10e3) == pytest.approx(fundamental / order, rel=1e-9)
-    for order in (2, 4, 6):
-        assert at(frequencies, amplitudes, order * 10e3) < 1e-9
-    assert amplitudes[0] == pytest.approx(0.6, rel=1e-9)
-
-
-def test_quarter_duty_and_its_complement_differ_only_in_the_mean():
-    frequencies, quarter = spectrum(train(0.25))
-    _, complement = spectrum(train(0.75, delay=0.25 * PERIOD))
-    assert quarter[0] == pytest.approx(0.25, rel=1e-9)
-    assert complement[0] == pytest.approx(0.75, rel=1e-9)
-    for order in (1, 2, 3):
-        expected = 2 / (order * np.pi) * abs(np.sin(order * np.pi * 0.25))
-        assert at(frequencies, quarter, order * 10e3) == pytest.approx(expected, rel=1e-9)
-        assert at(frequencies, complement, order * 10e3) == pytest.approx(expected, rel=1e-9)
-    assert at(frequencies, quarter, 40e3) < 1e-9
-
-
-def test_low_level_moves_only_the_mean():
-    frequencies, amplitudes = spectrum(train(0.25), high=1.2, low=0.2)
-    assert amplitudes[0] == pytest.approx(0.2 + 0.25, rel=1e-9)
-    assert at(frequencies, amplitudes, 10e3) == pytest.approx(2 / np.pi * np.sin(np.pi / 4), rel=1e-9)
-
-
-def test_shifted_train_keeps_its_magnitudes():
-    frequencies, plain = spectrum(train(0.3, first=-PERIOD))
-    _, shifted = spectrum(train(0.3, delay=3.7e-6, first=-PERIOD))
-    harmonics = np.arange(0, 100e3 + 1, 10e3)
-    for frequency in harmonics:
-        assert at(frequencies, shifted, frequency) == pytest.approx(at(frequencies, plain, frequency), abs=1e-12)
-    assert at(frequencies, plain, 10e3) > 0.1
-
-
-def test_window_clips_a_pulse_that_covers_it():
-    frequencies, amplitudes = spectrum(np.array([[0.0, 2e-3]]), high=1.2)
-    assert amplitudes[0] == pytest.approx(1.2, rel=1e-12)
-    beyond = frequencies > model_sweep.MAIN_LOBE_BINS / DURATION
-    on_bins = np.abs(frequencies * DURATION - np.round(frequencies * DURATION)) < 1e-9
-    assert np.max(amplitudes[beyond & on_bins]) < 1e-12
-    # between the bins the sidelobes of the window stay 92 dB down
-    assert np.max(amplitudes[beyond]) < 2 * 1.2 * 10 ** (-91 / 20)
-
-
-def natural_pwm(modulation, carrier_hz, stop):
-    """Edges of double-edge naturally sampled PWM, high while modulation is above a triangle of -1 to 1.
-
-    The triangle falls from 1 over the first half of each carrier period. The
-    edges are solved by fixed-point iteration, which converges because the
-    modulation moves little within a carrier period.
-    """
-    period = 1 / carrier_hz
-    pulses = []
-    for start in np.arange(0.0, stop, period):
-        rise = fall = start
-        for _ in range(30):
-            rise = start + period * (1 - modulation(rise)) / 4
-            fall = start + period * (3 + modulation(fall)) / 4
-        pulses.append((rise, fall))
-    return np.array(pulses)
-
-
-def test_natural_pwm_gives_its_tone_and_no_baseband_harmonics():
-    tone_hz, carrier_hz, depth = 5e3, 100e3, 0.8
-    edges = natural_pwm(lambda t: depth * np.sin(2 * np.pi * tone_hz * t), carrier_hz, 1.5e-3)
-    frequencies, amplitudes = spectrum(edges, stop_hz=300e3, high=1.2)
-    assert at(frequencies, amplitudes, tone_hz) == pytest.approx(1.2 * depth / 2, rel=1e-6)
-    assert amplitudes[0] == pytest.approx(0.6, rel=1e-6)
-    for order in (2, 3, 4, 5):
-        assert at(frequencies, amplitudes, order * tone_hz) < 1e-6
-    # carrier and its sidebands as in the closed-form series of double-edge natural sampling
-    x = np.pi * depth / 2
-    assert at(frequencies, amplitudes, carrier_hz) == pytest.approx(1.2 * 2 / np.pi * bessel(0, x), rel=1e-5)
-    for sign in (-1, 1):
-        sideband = carrier_hz + sign * 2 * tone_hz
-        assert at(frequencies, amplitudes, sideband) == pytest.approx(1.2 * 2 / np.pi * abs(bessel(2, x)), rel=1e-5)
-        assert at(frequencies, amplitudes, carrier_hz + sign * tone_hz) < 1e-6
-
-
-def test_overlapping_or_reversed_pulses_fail():
-    with pytest.raises(pwm.MeasurementError):
-        spectrum(np.array([[3e-4, 2e-4]]))
-    with pytest.raises(pwm.MeasurementError):
-        spectrum(np.array([[2e-4, 4e-4], [3e-4, 5e-4]]))
-    with pytest.raises(pwm.MeasurementError):
-        spectrum(np.array([[2e-4, np.nan]]))
-
-
-# traces
-
-def test_trace_gives_the_spectrum_of_its_edges(tmp_path):
-    intervals = train(0.25, stop=1.3e-3)
-    path = write_trace(tmp_path / "pdm.txt", intervals, 1.35e-3)
-    frequencies, amplitudes, height = model_sweep.trace_spectrum(path, START, DURATION, STEP_HZ, 100e3)
-    _, expected = spectrum(intervals, high=1.2)
-    assert height == pytest.approx(1.2)
-    assert np.allclose(amplitudes, expected, rtol=1e-9, atol=1e-12)
-    assert at(frequencies, amplitudes, 10e3) == pytest.approx(1.2 * 2 / np.pi * np.sin(np.pi / 4), rel=1e-9)
-
-
-def test_trace_that_starts_and_ends_high_is_bounded_by_the_record():
-    time_s = np.array([0.0, 1e-6, 1e-6, 3e-6, 3e-6, 5e-6])
-    value = np.array([1.2, 1.2, 0.0, 0.0, 1.2, 1.2])
-    intervals, low, high = model_sweep.high_intervals(time_s, value)
-    assert intervals.tolist() == [[0.0, 1e-6], [3e-6, 5e-6]]
-    assert (low, high) == (0.0, 1.2)
-
-
-def test_glitch_of_no_width_keeps_the_edges_in_order():
-    time_s = np.array([0.0, 1e-6, 1e-6, 2e-6, 2e-6, 2e-6, 2e-6, 3e-6, 3e-6, 5e-6])
-    value = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 1.2, 0.0, 0.0, 1.2, 1.2])
-    intervals, _, _ = model_sweep.high_intervals(time_s, value)
-    assert intervals.tolist() == [[1e-6, 2e-6], [2e-6, 2e-6], [3e-6, 5e-6]]
-
-
-def test_missing_trace_fails(tmp_path):
-    with pytest.raises(pwm.MeasurementError):
-        model_sweep.trace_spectrum(str(tmp_path / "absent.txt"), START, DURATION, STEP_HZ, 100e3)
-
-
-def test_garbled_trace_fails(tmp_path):
-    path = write_trace(tmp_path / "pdm.txt", train(0.25, stop=1.3e-3), 1.35e-3)
-    lines = open(path).read().splitlines()
-    lines[40] = "5.0e-4 x"
-    open(path, "w").write("\n".join(lines) + "\n")
-    with pytest.raises(pwm.MeasurementError):
-        model_sweep.trace_spectrum(path, START, DURATION, STEP_HZ, 100e3)
-
-
-def test_flat_or_short_trace_fails(tmp_path):
-    flat = write_trace(tmp_path / "flat.txt", [], 1.35e-3)
-    with pytest.raises(pwm.MeasurementError):
-        model_sweep.trace_spectrum(flat, START, DURATION, STEP_HZ, 100e3)
-    short = write_trace(tmp_path / "short.txt", train(0.25, stop=1.0e-3), 1.1e-3)
-    with pytest.raises(pwm.MeasurementError):
-        model_sweep.trace_spectrum(short, START, DURATION, STEP_HZ, 100e3)
 
 
 # summary
@@ -319,6 +151,6 @@ def test_corner_files_are_written_as_csv(tmp_path):
     model_sweep.write_corner(str(tmp_path), {3.2: tone}, (frequencies, amplitudes, 0.3), duties)
     assert (tmp_path / "thd.csv").read_text().splitlines()[1] == "3.2,0.5,0.1,0.2,0.05,38,49.5,0,1"
     spectrum_lines = (tmp_path / "spectrum.csv").read_text().splitlines()
-    assert spectrum_lines[1:] == ["0.0,0.6,6.02", "50.0,0.3,0.00", f"100.0,0,{model_sweep.FLOOR_DB:.2f}"]
+    assert spectrum_lines[1:] == ["0.0,0.6,6.02", "50.0,0.3,0.00", f"100.0,0,{spectrum.FLOOR_DB:.2f}"]
     assert (tmp_path / "duty.csv").read_text().splitlines() == ["input_ua,duty_pct,pdm", "-2.0,,held low",
                                                                  "+0.0,49.5,pulses"]
