@@ -583,9 +583,17 @@ The distortion of a 1 kHz tone comes from the model over ten tone periods,
 by the per-period fit of the duty (``make model_sweeps``). The 3.2 uApp points
 are the model bench's thd figures. A run that lost or gained pulses is not a
 valid per-period figure and is marked so. At ss_cold the 3.2 uApp run holds
-the model's runt pulse (Known limits), the 4.0 uApp run loses pulses at the
+a runt pulse of the model before its output was made inertial (Known limits),
+the 4.0 uApp run loses pulses at the
 peaks, and at ff_hot the 4.0 uApp run splits pulses near the bottom of the
 triangle.
+
+The model bench prints beside the fit the THD of the pulse train's exact
+spectrum, harmonics 2 to 8 over the same ten tone periods (thd_exact_pct).
+The per-period fit holds for a tone far below the carrier, as 1 kHz is
+against 80 to 110 kHz. At 8 kHz its h6 to h8 fall on the carrier's sidebands
+and it reads 1.7 to 3%, while the exact spectrum's in-band harmonics stay
+near -50 dB.
 
 .. image:: plots/thd_amplitude.png
 
@@ -1454,16 +1462,17 @@ is a schematic in this revision.
 Known limits
 ------------
 
-These are the limits of this revision. The first two are the specification's
-stretch rows, which signoff/pending lists with their best figures.
+These are the limits of this revision. The first is the specification's
+stretch row that is not met, which signoff/pending lists with its best
+figure. The other stretch row, THD below 1%, is met at every corner since the
+model's output delay was made inertial: 0.70% at ss_cold, 0.58% at tt and
+0.69% at ff_hot (model bench of this revision at each corner, design note on
+the runt pulse in the model). The THD table above and the 1.13% in it come
+from the sweeps before that change.
 
 - Dynamic range (stretch, at least 70 dB): 46.7 dB at every corner, noise
   estimate of the model bench. The sampled noise of the top reversal and of
   the output crossing dominates.
-- THD below 1% (stretch): 1.13% at ss_cold (model), met at tt (0.58%) and
-  ff_hot (0.69%). The ss_cold figure includes a 17 ps runt pulse that the
-  model makes and the transistors could not pass. Without it the same fit
-  gives 0.88% (design note on the runt pulse in the model).
 - Slow supply ramp: with the supply and bias currents rising over 1 ms, pdm is
   high for up to 272.6 us at ff_hot before the first carrier period (design note
   on the slow supply ramp). The power-up hold holds only for a supply that

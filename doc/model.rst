@@ -61,13 +61,10 @@ audio band. White samples every 100 ns pass a second-order Butterworth
 low-pass at 30 kHz, so the density is flat within 0.5% up to 8 kHz and stays
 off the carrier's sidebands.
 
-The draws use the SplitMix64 mix of a counter and the Box-Muller transform.
-``$dist_normal`` of Icarus is not used, because its stream carries excess
-power at low frequency (design note on the model's noise source). The model
-starts its counter from the seed, and the run driver starts the input's
-counter from a fixed other value mixed with the seed, so the two streams are
-independent. With every size at zero, or without the noise plusargs, the
-model makes exactly the trace that it makes without noise.
+The draws come from ``$dist_normal``. The model seeds its stream with the
+seed, and the run driver seeds the input's stream with the seed plus 7919, so
+the two streams differ. With every size at zero, or without the noise
+plusargs, the model makes exactly the trace that it makes without noise.
 
 .. list-table:: Noise plusargs
    :header-rows: 1
@@ -217,7 +214,7 @@ of the dynamic range, with fixed seeds.
    * - idle
      - zero
      - on, seed 1
-     - 20 ms from 100 us
+     - 60 ms from 100 us
      - dr_db, model_idle_noise_na_rms
    * - full scale
      - 1 kHz, 4 uApp (2.0 uA peak)
@@ -237,7 +234,7 @@ band must be judged by the exact spectrum.
 
 dr_db is the power of the full-scale tone, read on its bin, over the power of
 the idle channel from 100 Hz to 8 kHz. The idle channel's power is summed over
-the 50 Hz bins of the 20 ms record as a trapezoid, each bin divided by the
+the 16.7 Hz bins of its 60 ms record as a trapezoid, each bin divided by the
 window's noise bandwidth (2.004 bins), with the record's mean taken off first
 so that the main lobe of zero frequency leaves the lowest bins. The full-scale
 tone includes the pulses that are lost at its peaks (design note on the
@@ -246,11 +243,17 @@ the input by the gain of the full-scale tone, for comparison with the noise
 estimate's noise_total_na_rms. dr_analytic_db is the noise estimate's own
 figure, printed beside dr_db.
 
+Note that the idle channel's power is one windowed estimate, which scatters
+from one seed to another by about 15% over 20 ms and 6% (0.3 dB) over the
+60 ms that the bench runs (design note on the scatter of the model's dynamic
+range). The seeds are fixed, so a figure repeats exactly, but a change of
+0.5 dB between two designs is within the scatter.
+
 The bench needs dr_analytic_db and the five sizes of section Noise from the
 noise estimate, and stops with an error when one is missing, when a size is
 not a finite number above zero, or when dr_analytic_db is not finite. The two
-runs of the dynamic range took 27 s at tt, and the bench prints the time of
-each part.
+runs of the dynamic range took 46 s at ss_cold and 49 s at tt, and the bench
+prints the time of each part.
 
 Datasheet sweeps
 ----------------

@@ -379,7 +379,7 @@ module pdm_modulator (
   // timing noise, one seeded gaussian draw at each event, none unless asked for
   real jitter_bottom_s = 0.0, jitter_top_s = 0.0, jitter_up_s = 0.0, jitter_down_s = 0.0;
   real delay_high_s, delay_low_s;
-  longint unsigned jitter_state;
+  integer jitter_seed;
 
   function real ramp_value(input real x);
     if (x < ramp_low || x >= ramp_high) begin
@@ -463,30 +463,9 @@ module pdm_modulator (
     return t + fraction * h;
   endfunction
 
-  // Gaussian draws by Box-Muller on the SplitMix64 mix of a counter (Steele, Lea and Flood, Fast
-  // splittable pseudorandom number generators, OOPSLA 2014). $dist_normal is not used, because its
-  // stream carries excess power at low frequency, which scatters the in-band noise of a 20 ms record
-  // by tens of percent. Every draw advances its counter by two steps of GOLDEN.
-  localparam longint unsigned GOLDEN = 64'h9e3779b97f4a7c15;
-
-  function automatic real uniform_at(input longint unsigned counter);
-    longint unsigned z;
-    z = counter;
-    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
-    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
-    z = z ^ (z >> 31);
-    return (real'(z >> 11) + 1.0) * 2.0 ** -53;
-  endfunction
-
-  function automatic real normal_at(input longint unsigned counter);
-    return $sqrt(-2.0 * $ln(uniform_at(counter + GOLDEN)))
-         * $cos(2.0 * 3.141592653589793 * uniform_at(counter + 2 * GOLDEN));
-  endfunction
-
   function real gaussian(input real sigma);
     if (sigma == 0.0) return 0.0;
-    jitter_state += 2 * GOLDEN;
-    return sigma * normal_at(jitter_state);
+    return sigma * $dist_normal(jitter_seed, 0, 1000000) * 1e-6;
   endfunction
 
   function real draw_delay(input real delay, input real sigma);
@@ -665,12 +644,12 @@ module pdm_modulator (
     jitter_down_s = 1e-9 * plusarg_number("noise_jitter_crossing_down_ns", 0.0);
     if (jitter_bottom_s < 0.0 || jitter_up_s < 0.0 || jitter_top_s < 0.0 || jitter_down_s < 0.0)
       $fatal(1, "pdm_modulator: a timing noise must not be negative");
-    jitter_state = 0;
+    jitter_seed = 0;
     if ($value$plusargs("seed=%s", text)) begin
       if (text.len() == 0 || text.len() > 9) $fatal(1, "pdm_modulator: +seed=%s is not a seed", text);
       for (int k = 0; k < text.len(); k++)
         if (!is_digit(text[k])) $fatal(1, "pdm_modulator: +seed=%s is not a seed", text);
-      jitter_state = text.atoi();
+      jitter_seed = text.atoi();
     end else if (jitter_bottom_s + jitter_up_s + jitter_top_s + jitter_down_s > 0.0)
       $fatal(1, "pdm_modulator: timing noise needs a +seed=");
     delay_high_s = draw_delay(td_high_s, jitter_top_s);

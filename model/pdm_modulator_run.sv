@@ -22,7 +22,7 @@ module pdm_modulator_run;
   real vdd_final, itun_final, level, omega_ns;
   real noise_density, noise_sigma, noise_now = 0.0;
   real b0, a1, a2, x1 = 0.0, x2 = 0.0, y1 = 0.0, y2 = 0.0;
-  longint unsigned noise_state;
+  integer noise_seed;
   int count;
 
   pdm_modulator dut (.vdd(vdd), .vss(vss), .iref(iref), .itun(itun), .iin(iin), .pdm(pdm), .pdm_b(pdm_b));
@@ -45,7 +45,7 @@ module pdm_modulator_run;
     return dut.number_value;
   endfunction
 
-  // the model's own draws start from the seed itself, so the input starts from another state
+  // the model's own draws start from the seed itself, so the input takes another stream
   task start_noise();
     string text;
     real k, norm;
@@ -54,7 +54,7 @@ module pdm_modulator_run;
     if (noise_density < 0.0) $fatal(1, "pdm_modulator_run: +noise_input_pa_rthz= must not be negative");
     if (noise_density == 0.0) return;
     if (!$value$plusargs("seed=%s", text)) $fatal(1, "pdm_modulator_run: input noise needs a +seed=");
-    noise_state = 64'h5851f42d4c957f2d ^ text.atoi();
+    noise_seed = text.atoi() + 7919;
     noise_sigma = 1e-12 * noise_density * $sqrt(0.5e9 / NOISE_STEP_NS);
     k = $tan(PI * NOISE_CORNER_HZ * NOISE_STEP_NS * 1e-9);
     norm = 1.0 / (1.0 + $sqrt(2.0) * k + k * k);
@@ -65,8 +65,7 @@ module pdm_modulator_run;
 
   function real next_noise();
     real x, y;
-    noise_state += 2 * dut.GOLDEN;
-    x = noise_sigma * dut.normal_at(noise_state);
+    x = noise_sigma * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
     y = b0 * (x + 2.0 * x1 + x2) - a1 * y1 - a2 * y2;
     x2 = x1;
     x1 = x;

@@ -38,7 +38,10 @@ BAND_HZ = (100.0, 8e3)
 RANGE_TONE_HZ = 1e3
 FULL_SCALE_A = 2.0e-6
 RANGE_START_S = TONE_START_S
-RANGE_WINDOW_S = 20e-3
+# one windowed record of 20 ms scatters by about 15% in band power from seed to seed, so the idle
+# channel runs three times as long
+IDLE_WINDOW_S = 60e-3
+FULL_SCALE_WINDOW_S = 20e-3
 IDLE_SEED = 1
 FULL_SCALE_SEED = 2
 HARMONICS = range(2, 9)
@@ -105,14 +108,15 @@ def model_runs(folder, params):
 def dynamic_range(folder, params, noise_figures):
     """Dynamic range from the spectra of the idle and the full-scale run, with the model's noise on."""
     noise = {name: noise_figures[name] for name in model_sim.NOISE}
-    stop = RANGE_START_S + RANGE_WINDOW_S + 50e-6
-    idle = model_sim.pdm_trace(folder, params, stop, name="model_idle", noise=noise, seed=IDLE_SEED)
-    full = model_sim.pdm_trace(folder, params, stop, iin_amp=FULL_SCALE_A, tone_hz=RANGE_TONE_HZ,
-                               name="model_full_scale", noise=noise, seed=FULL_SCALE_SEED)
-    intervals, low, high = spectrum.read_train(idle, RANGE_START_S, RANGE_WINDOW_S)
-    power = spectrum.band_power(intervals, RANGE_START_S, RANGE_WINDOW_S, *BAND_HZ, high, low)
-    intervals, low, high = spectrum.read_train(full, RANGE_START_S, RANGE_WINDOW_S)
-    _, tone, _ = spectrum.harmonic_distortion(intervals, RANGE_START_S, RANGE_WINDOW_S, RANGE_TONE_HZ, high, low)
+    idle = model_sim.pdm_trace(folder, params, RANGE_START_S + IDLE_WINDOW_S + 50e-6, name="model_idle",
+                               noise=noise, seed=IDLE_SEED)
+    full = model_sim.pdm_trace(folder, params, RANGE_START_S + FULL_SCALE_WINDOW_S + 50e-6, iin_amp=FULL_SCALE_A,
+                               tone_hz=RANGE_TONE_HZ, name="model_full_scale", noise=noise, seed=FULL_SCALE_SEED)
+    intervals, low, high = spectrum.read_train(idle, RANGE_START_S, IDLE_WINDOW_S)
+    power = spectrum.band_power(intervals, RANGE_START_S, IDLE_WINDOW_S, *BAND_HZ, high, low)
+    intervals, low, high = spectrum.read_train(full, RANGE_START_S, FULL_SCALE_WINDOW_S)
+    _, tone, _ = spectrum.harmonic_distortion(intervals, RANGE_START_S, FULL_SCALE_WINDOW_S, RANGE_TONE_HZ,
+                                              high, low)
     return {
         "dr_db": spectrum.dynamic_range_db(tone, power),
         "model_full_scale_pct": 100 * tone / (high - low),

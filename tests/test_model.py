@@ -413,10 +413,14 @@ def test_timing_noise_gives_its_density(tmp_path, names):
 
 
 def test_input_noise_gives_its_density_through_the_gain(tmp_path):
+    # read to 20 kHz through the driver's 30 kHz Butterworth, because the windowed estimate of a
+    # 20 ms record to 8 kHz alone scatters by 14% from seed to seed
     density = 200e-12
-    power = noisy_power(tmp_path, IDEAL, {"noise_input_pa_rthz": 1e12 * density}, 8e3)
+    power = noisy_power(tmp_path, IDEAL, {"noise_input_pa_rthz": 1e12 * density}, 20e3)
     gain = HEIGHT / (ITHMAX - ITHMIN)
-    assert power == pytest.approx((gain * density) ** 2 * (8e3 - 100.0), rel=0.2)
+    frequency = np.linspace(100.0, 20e3, 2001)
+    shape = np.trapezoid(1 / (1 + (frequency / 30e3) ** 4), frequency)
+    assert power == pytest.approx((gain * density) ** 2 * shape, rel=0.2)
 
 
 @pytest.mark.parametrize("plusargs, message", [

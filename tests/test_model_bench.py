@@ -100,9 +100,10 @@ def test_noise_estimate_that_fails_or_garbles_fails(monkeypatch, tmp_path):
         model_bench.noise(str(tmp_path), "model.params")
 
 
-def test_dynamic_range_of_the_ideal_modulator_with_input_noise(tmp_path):
+def test_dynamic_range_of_the_ideal_modulator_with_input_noise(monkeypatch, tmp_path):
     # 0.3 V/uA from 1.2 V over the 4 uA window: the full-scale sine reads 0.6 V, and 100 pA/rtHz
     # reads 0.03 uV/rtHz over 7.9 kHz. The timing noise is too small to count.
+    monkeypatch.setattr(model_bench, "IDLE_WINDOW_S", 20e-3)
     noise = dict.fromkeys(model_sim.NOISE, 1e-3)
     noise["noise_input_pa_rthz"] = 100.0
     figures = model_bench.dynamic_range(str(tmp_path), os.path.join(CASES, "model_ideal.params"), noise)

@@ -32,9 +32,9 @@ The ports, currents and budgets follow the architecture document, PDM modulator 
 
 ## Model
 
-model/pdm_modulator.sv models the whole modulator with real-valued currents and the ports of pdm_modulator, for Icarus Verilog. Its state is the compressed voltage of the integrator capacitor. Each ramp is played back from the closed-loop integrator trace, finely sampled after each reversal, and the measured compander transfer turns it into itri_out. The window thresholds with td_high and td_low, the over-range return, the slope latch with its reset-dominant power-up, the input amplifier's transfer and the output comparison with td_rise and td_fall at five input levels complete it. doc/model.rst describes the model, its parameter file, its run driver and its self-checking bench. `make model_sweeps` runs the model's datasheet sweeps (THD against amplitude, the spectrum of the pulse train and the duty against static input) from the parameter files of the signoff run in RUN.
+model/pdm_modulator.sv models the whole modulator with real-valued currents and the ports of pdm_modulator, for Icarus Verilog. Its state is the compressed voltage of the integrator capacitor. Each ramp is played back from the closed-loop integrator trace, finely sampled after each reversal, and the measured compander transfer turns it into itri_out. The window thresholds with td_high and td_low, the over-range return, the slope latch with its reset-dominant power-up, the input amplifier's transfer and the output comparison with td_rise and td_fall at five input levels, behind an inertial delay that drops a pulse shorter than the comparator's delay, complete it. doc/model.rst describes the model, its parameter file, its run driver and its self-checking bench. `make model_sweeps` runs the model's datasheet sweeps (THD against amplitude, the spectrum of the pulse train and the duty against static input) from the parameter files of the signoff run in RUN.
 
-The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one command bench. At its corner it runs the block benches that the model reads (compander, integrator, window, output comparator, amplifier) through the corner's models and the same netlists as every other bench, and scripts/model_fit.py writes the parameter file into the run folder. It then runs the model in Icarus, a 1 kHz tone at 3.2 uApp over ten tone periods and three static inputs (-1.6, 0 and +1.6 uA), and one whole-modulator transistor run from a preset start that steps the input through 0, -1.6 and +1.6 uA. It prints the model's THD (the per-period fit of scripts/pwm.py) with h2, h3 and h5, the magnitude of the difference between the model's and the transistors' duty-versus-input gain, the zero-input duty and carrier of both, and the dynamic range from scripts/noise.py. ngspice has no periodic noise analysis, so the dynamic range is an estimate from .noise at frozen operating points (design note on the noise estimate). No parameter file is committed except tests/cases/model_tt.params, which was recorded at tt for the self-checking bench and says so.
+The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one command bench. At its corner it runs the block benches that the model reads (compander, integrator, window, output comparator, amplifier) through the corner's models and the same netlists as every other bench, and scripts/model_fit.py writes the parameter file into the run folder. It then runs the model in Icarus, a 1 kHz tone at 3.2 uApp over ten tone periods and three static inputs (-1.6, 0 and +1.6 uA), and one whole-modulator transistor run from a preset start that steps the input through 0, -1.6 and +1.6 uA. It prints the model's THD (the per-period fit of scripts/pwm.py) with h2, h3 and h5, the THD of the exact spectrum of the model's pulse train (thd_exact_pct), the magnitude of the difference between the model's and the transistors' duty-versus-input gain, and the zero-input duty and carrier of both. The model carries the noise that scripts/noise.py estimates, as seeded timing errors at the four events of a period and a seeded in-band current at the input, and dr_db is the dynamic range from the spectrum of the model's pulse train (the idle channel over 60 ms against a full-scale sine over 20 ms), with the estimate's own dr_analytic_db beside it. ngspice has no periodic noise analysis, so the noise is an estimate from .noise at frozen operating points (design note on the noise estimate). No parameter file is committed except tests/cases/model_tt.params, which was recorded at tt for the self-checking bench and says so.
 
 ## Results
 
@@ -57,6 +57,8 @@ The figures come from one `signoff run signoff/pdm.toml` on this revision, the o
 | model_gain | at most 10% | 2.10 | 2.37 | 3.36 | model against transistors | met |
 | thd_low (stretch) | at most 1% | 1.13 | 0.58 | 0.69 | model | met at tt and ff_hot, not at ss_cold |
 | dynamic_range (stretch) | at least 70 dB | 46.7 | 46.7 | 46.7 | model, noise estimate | not met |
+
+The thd and thd_low figures above come from that run, before the model's output delay was made inertial. The model bench of this revision gives 0.70, 0.58 and 0.69% at ss_cold, tt and ff_hot, so thd_low is met at every corner (design note on the runt pulse in the model).
 
 The model bench prints, beside its rows, the model's and the transistors' figures at the same corner. The model's THD comes from ten periods of the 1 kHz tone at 3.2 uApp, the tone bench's from one period on transistors, both by the per-period fit of scripts/pwm.py. Harmonics are in percent of duty.
 
@@ -133,7 +135,7 @@ Three faults are planted by signoff's fault check, each a patch in tests/faults 
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top level |
 | benches | ngspice decks of the whole modulator (zero, steps, tone, startup, and the datasheet's startup_slow and overload) and of each block, the loop-gain benches, the model bench's transistor run (model_steps.cir), the noise decks, and the configurations of the crossings and the datasheet's sweeps |
-| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period, overload and recovery), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), noise.py (the noise estimate), layout_rules.py (LU.b and wide-metal spacing), model_sweep.py (the model's datasheet sweeps), datasheet.py and plots.py (the datasheet's plots and generated tables) |
+| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period, overload and recovery), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), spectrum.py (the exact spectrum of a pulse train, with its THD and band power), noise.py (the noise estimate), layout_rules.py (LU.b and wide-metal spacing), model_sweep.py (the model's datasheet sweeps), datasheet.py and plots.py (the datasheet's plots and generated tables) |
 | model | pdm_modulator.sv, the real-number model, with its run driver and its self-checking bench |
 | layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture (doc/plots/integrator_layout.png) |
 | signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |
