@@ -4,7 +4,7 @@ GDS := build/gds/pdm_integrator.gds
 CROSSINGS := sf_cold_low,fs_cold_low,sf_hot_high,fs_hot_high,ff_hot_low,ss_cold_high,ss_cold_passive_fast,ff_hot_passive_slow
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test unit model layout rules signoff pending crossings clean
+.PHONY: sim test unit model layout rules signoff pending crossings noise_check clean
 .PHONY: datasheet sweeps bias source supply temperature transfer startup_slow overload model_sweeps
 
 sim: $(GDS)
@@ -49,6 +49,19 @@ datasheet: $(GDS)
 crossings: $(GDS)
 	signoff sim benches/crossings.toml compander integrator window output_comparator amplifier zero steps \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# transistor cross-check of the noise estimate at xcompander.xmvb, outside CI: the estimate's share of
+# that device, then the whole modulator without and with its seeded drain current noise
+NOISE_CHECK := build/noise_check
+NOISE_SCALE := 10
+
+noise_check: $(GDS)
+	signoff sim benches/noise_check.toml noise_device --corner tt --samples 0 --out $(NOISE_CHECK)/estimate
+	$(PYTHON) scripts/noise_check.py density $(NOISE_CHECK) > $(NOISE_CHECK)/density.txt
+	signoff sim benches/noise_check.toml noise_check --corner tt --samples 0 -j 2 --out $(NOISE_CHECK)/transient \
+		--at noise_density=$$(cat $(NOISE_CHECK)/density.txt) \
+		--at noise_scale=0,$(NOISE_SCALE)
+	$(PYTHON) scripts/noise_check.py compare $(NOISE_CHECK) --scale $(NOISE_SCALE)
 
 # datasheet sweeps, outside CI; each writes its run folders under build/datasheet
 DATASHEET := build/datasheet

@@ -521,7 +521,12 @@ COMPARISONS = {
 }
 
 
-def estimate(folder, header, netlist, benches, scalars):
+def estimate(folder, header, netlist, benches, scalars, keep=None):
+    """Terms, figures, zero-input duty and event jitters of the estimate.
+
+    keep, where given, receives what the sampled terms were computed from, so that
+    device_spread can take one device through the same arithmetic.
+    """
     with open(os.path.join(benches, "noise_fixture.cir")) as handle:
         fixture = handle.read()
 
@@ -600,6 +605,9 @@ def estimate(folder, header, netlist, benches, scalars):
             common = set(one) & set(other)
             products[(first, second)] = referral[first] * referral[second] * sum(
                 one[device] * other[device] for device in common)
+    if keep is not None:
+        keep.update(frequency=frequency, decision=decision, referral=referral, owner=owner, events=events,
+                    span=span, period=period)
     shares, alone = event_variances(frequency, products, [(name, events[name][0], events[name][1])
                                                           for name in names])
     jitters, floor = {}, 0.0
@@ -657,10 +665,87 @@ def estimate(folder, header, netlist, benches, scalars):
     return terms, figures, duty, jitters
 
 
+# one device alone
+
+# the drain current density of one device is read as white from half the carrier to 3 MHz. above
+# that its referral through the drain-source test source is swamped by its gate-side generators
+DEVICE_BAND = (50e3, 3e6)
+DEVICE_FLATNESS = 1.5
+SAMPLED_TERMS = ("reversal_bottom", "crossing_up", "reversal_top", "crossing_down")
+
+
+def find_device(densities, path):
+    """Name of the one device whose instance path (xcompander.xmvb) is given."""
+    pattern = r"^\w\." + re.escape(path) + r"\."
+    found = [name for name in densities if re.search(pattern, name)]
+    if len(found) != 1:
+        raise NoiseError(f"{len(found)} devices match {path}")
+    return found[0]
+
+
+def device_spread(kept, device):
+    """Standard deviation of the duty of one period that one device gives alone.
+
+    kept is what estimate() stored for its sampled terms, and the device goes through
+    the same coherent sum over the four events. Returns the spread as a fraction and
+    the variance that each event would give alone.
+    """
+    decision, referral, owner, events = kept["decision"], kept["referral"], kept["owner"], kept["events"]
+    names = list(events)
+    products = {}
+    for k, first in enumerate(names):
+        for second in names[k:]:
+            one, other = decision[owner[first]], decision[owner[second]]
+            if device not in one or device not in other:
+                raise NoiseError(f"{device} does not reach the {first} and {second} decisions")
+            products[(first, second)] = referral[first] * referral[second] * one[device] * other[device]
+    shares, alone = event_variances(kept["frequency"], products,
+                                    [(name, events[name][0], events[name][1]) for name in names])
+    if kept["span"] <= 0:
+        raise NoiseError("window span must be positive")
+    return math.sqrt(sum(shares.values())) / kept["span"], alone
+
+
+def white_density(frequency, density, low=DEVICE_BAND[0], high=DEVICE_BAND[1], flatness=DEVICE_FLATNESS):
+    """Rms density over low..high of a density that must be flat there within flatness."""
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(density[inside])) or np.min(density[inside]) <= 0:
+        raise NoiseError(f"no usable density from {low:.3g} to {high:.3g} Hz")
+    if np.max(density[inside]) > flatness * np.min(density[inside]):
+        raise NoiseError(f"the density is not white from {low:.3g} to {high:.3g} Hz "
+                         f"({np.min(density[inside]):.3g} to {np.max(density[inside]):.3g})")
+    return math.sqrt(band_density(frequency, density ** 2, low, high))
+
+
+def device_current_density(folder, header, netlist, benches, path, drain, source):
+    """Drain current density of one device, in A/rtHz, at the top comparison's frozen point.
+
+    A test current across the device's drain and source is the input of the noise run, so
+    the device's own contribution at the decision node, referred to that input, is the
+    current that it adds between its drain and source.
+    """
+    with open(os.path.join(benches, "noise_fixture.cir")) as handle:
+        fixture = handle.read()
+    with open(os.path.join(benches, "noise_top.cir")) as handle:
+        template = handle.read()
+    template += f"itest {source} {drain} dc 0 ac 1\n"
+    node = COMPARISONS["top"][0]
+    run_deck(folder, "device", header, netlist, fixture, template, {},
+             deck_control([Run("device", f"v({node})", "itest")], [("top", {})]))
+    frequency, gain, densities = spectra(folder, "top_device")
+    return frequency, densities[find_device(densities, path)] / np.abs(gain)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="parameter file of the model at this corner")
+    parser.add_argument("--device", help="instance path of one device (xcompander.xmvb), to print its share alone")
+    parser.add_argument("--across", help="that device's drain and source nodes in the noise decks (xcompander.vb,vdd)")
     arguments = parser.parse_args(argv)
+    if bool(arguments.device) != bool(arguments.across):
+        parser.error("--device and --across go together")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     try:
         scalars, _ = model_params.read(arguments.params)
@@ -671,7 +756,22 @@ def main(argv=None):
             raise NoiseError("SIGNOFF_NETLIST is not set or missing")
         if not header or not os.path.isfile(header):
             raise NoiseError("SIGNOFF_HEADER is not set or missing")
-        terms, figures, duty, jitters = estimate(folder, header, netlist, os.path.join(root, "benches"), scalars)
+        kept = {} if arguments.device else None
+        terms, figures, duty, jitters = estimate(folder, header, netlist, os.path.join(root, "benches"), scalars,
+                                                 keep=kept)
+        if arguments.device:
+            nodes = arguments.across.split(",")
+            if len(nodes) != 2 or not all(nodes):
+                raise NoiseError(f"--across needs a drain and a source node, not {arguments.across}")
+            frequency, current = device_current_density(folder, header, netlist, os.path.join(root, "benches"),
+                                                        arguments.device, *nodes)
+            device = find_device(kept["decision"]["top"], arguments.device)
+            spread, _ = device_spread(kept, device)
+            sampled = sum(terms[name] for name in SAMPLED_TERMS) / (2 * kept["period"])
+            figures["device_density_pa_rthz"] = white_density(frequency, current) * 1e12
+            figures["device_duty_spread_pp"] = 100 * spread
+            figures["sampled_duty_spread_pp"] = 100 * math.sqrt(sampled) / kept["span"]
+            figures["device_share_pct"] = 100 * (spread * kept["span"]) ** 2 / sampled
         total = sum(terms.values())
         ordered = largest_first(terms)
         dr = dynamic_range_db(total)

@@ -186,6 +186,22 @@ def missing_pulses(path, start):
     return {"missing_pulses": missing, "counted_periods": len(marks) - 1}
 
 
+def duty_spread(path, start, least_periods):
+    """Spread of the duty of each carrier period after start, from one rising slope edge to the next."""
+    time, (pdm, slope) = read_wrdata(path, 2)
+    marks = crossings(time, slope, logic_level(slope), True)
+    marks = marks[marks >= start]
+    if len(marks) < least_periods + 1:
+        raise MeasurementError(f"{max(len(marks) - 1, 0)} whole carrier periods after {start:.6g} s, "
+                               f"fewer than {least_periods}")
+    level = logic_level(pdm)
+    duties = np.array([high_fraction(time, pdm, begin, end, level) for begin, end in zip(marks[:-1], marks[1:])])
+    return {"duty_spread_pp": 100 * float(np.std(duties, ddof=1)),
+            "duty_mean_pct": 100 * float(np.mean(duties)),
+            "spread_periods": len(duties),
+            "carrier_khz": (len(marks) - 1) / (marks[-1] - marks[0]) / 1e3}
+
+
 def lost_pulse(time, value, level, begin, end):
     """True where begin..end holds no whole pulse and gap, so pdm stayed at one level."""
     segment = value[(time >= begin) & (time <= end)]
@@ -270,6 +286,10 @@ def main(argv=None):
     overloads.add_argument("file")
     overloads.add_argument("--zero-from", type=float, required=True, help="start of the zero-input window, s")
     overloads.add_argument("--tolerance", type=float, default=1.0, help="settled duty band, pp")
+    spreads = commands.add_parser("spread", help="spread of the duty of each carrier period")
+    spreads.add_argument("file")
+    spreads.add_argument("--start", type=float, required=True)
+    spreads.add_argument("--periods", type=int, required=True, help="least number of whole periods")
     arguments = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -277,6 +297,8 @@ def main(argv=None):
         if arguments.command == "thd":
             figures = thd(os.path.join(folder, arguments.file), arguments.tone_hz,
                           arguments.start, arguments.periods)
+        elif arguments.command == "spread":
+            figures = duty_spread(os.path.join(folder, arguments.file), arguments.start, arguments.periods)
         elif arguments.command == "overload":
             figures = overload(os.path.join(folder, arguments.file), arguments.zero_from, arguments.tolerance)
         else:

@@ -431,3 +431,64 @@ def test_resistor_noise_from_ngspice(tmp_path):
     kt4 = 4 * BOLTZMANN * 300.15
     assert np.allclose(current["r1"], kt4 / 1e6, rtol=0.01)
     assert np.allclose(current["r2"], kt4 / 3e6, rtol=0.01)
+
+
+# one device alone
+
+def kept_for(magnitudes, other=None):
+    """What estimate() keeps, for one device 'dev' with the given magnitude at each comparison."""
+    frequency = grid()
+    events = {name: (weight, time, 0.8) for name, weight, time in events_of_one_period()}
+    owner = {"bottom": "bottom", "crossing_up": "crossing", "top": "top", "crossing_down": "crossing"}
+    decision = {name: {"dev": magnitude} for name, magnitude in magnitudes.items()}
+    if other is not None:
+        for name in decision:
+            decision[name]["other"] = other
+    referral = {name: np.ones(81) for name in events}
+    return {"frequency": frequency, "decision": decision, "referral": referral, "owner": owner,
+            "events": events, "span": 4e-6, "period": 10e-6}
+
+
+def test_device_spread_of_one_event():
+    frequency = grid()
+    zero = np.zeros(81)
+    for level in (2e-12, 4e-12):
+        kept = kept_for({"bottom": zero, "crossing": zero, "top": one_pole(frequency, 1e6, level)},
+                        other=one_pole(frequency, 1e6, 50e-12))
+        spread, alone = noise.device_spread(kept, "dev")
+        variance = 0.5 ** 2 * level ** 2 * 1e6 * (math.pi / 2 - math.atan(8e3 / 1e6))
+        assert spread == pytest.approx(math.sqrt(variance) / 4e-6, rel=0.01)
+        assert alone["top"] == pytest.approx(variance, rel=0.01)
+
+
+def test_device_spread_without_the_device_fails():
+    frequency = grid()
+    kept = kept_for({"bottom": one_pole(frequency, 1e6), "crossing": one_pole(frequency, 1e6),
+                     "top": one_pole(frequency, 1e6)})
+    del kept["decision"]["bottom"]["dev"]
+    with pytest.raises(noise.NoiseError):
+        noise.device_spread(kept, "dev")
+
+
+def test_find_device_by_instance_path():
+    densities = {"n.xcompander.xmvb.nsg13_lv_pmos": 1, "n.xcompander.xmvbx.nsg13_lv_pmos": 2}
+    assert noise.find_device(densities, "xcompander.xmvb") == "n.xcompander.xmvb.nsg13_lv_pmos"
+    with pytest.raises(noise.NoiseError):
+        noise.find_device(densities, "xcompander.xmr")
+    with pytest.raises(noise.NoiseError):
+        noise.find_device({"n.xa.xm1.n": 1, "m.xa.xm1.m": 2}, "xa.xm1")
+
+
+def test_white_density_of_a_flat_and_of_a_sloped_device():
+    frequency = grid()
+    assert noise.white_density(frequency, np.full(81, 0.37e-12)) == pytest.approx(0.37e-12, rel=1e-6)
+    assert noise.white_density(frequency, np.full(81, 0.74e-12)) == pytest.approx(0.74e-12, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.white_density(frequency, 0.37e-12 * np.sqrt(1e6 / frequency))
+    with pytest.raises(noise.NoiseError):
+        noise.white_density(frequency, np.zeros(81))
+
+
+def test_device_needs_its_nodes():
+    with pytest.raises(SystemExit):
+        noise.main([os.path.join(CASES, "model_ideal.params"), "--device", "xcompander.xmvb"])

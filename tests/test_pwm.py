@@ -332,3 +332,51 @@ def test_overload_missing_or_garbled_file_fails(tmp_path):
     write(path, t, pdm, slope)
     with pytest.raises(pwm.MeasurementError):
         pwm.overload(str(path), 15e-6)
+
+
+def spread_record(duties, period=10e-6):
+    """Slope rising at the start of each period and a centred pdm pulse of the given duty in each."""
+    t = np.arange(0.0, (len(duties) + 0.5) * period, STEP)
+    phase = (t % period) / period
+    index = np.minimum((t // period).astype(int), len(duties) - 1)
+    width = np.asarray(duties)[index]
+    slope = np.where(phase < 0.5, VDD, 0.0)
+    pdm = np.where(np.abs(phase - 0.5) < width / 2, VDD, 0.0)
+    return t, pdm, slope
+
+
+def planted_duties(spread, mean=0.3, count=64):
+    return mean + spread * np.random.default_rng(3).standard_normal(count)
+
+
+@pytest.mark.parametrize("spread", [0.01, 0.02])
+def test_duty_spread_known_answer(tmp_path, spread):
+    path = tmp_path / "noise_check.txt"
+    duties = planted_duties(spread)
+    write(path, *spread_record(duties))
+    figures = pwm.duty_spread(str(path), 0.0, 60)
+    assert figures["duty_spread_pp"] == pytest.approx(100 * np.std(duties[1:], ddof=1), rel=0.01)
+    assert figures["duty_mean_pct"] == pytest.approx(30.0, abs=0.5)
+    assert figures["spread_periods"] == 63
+    assert figures["carrier_khz"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_duty_spread_too_few_periods_fails(tmp_path):
+    path = tmp_path / "noise_check.txt"
+    write(path, *spread_record(planted_duties(0.01, count=40)))
+    with pytest.raises(pwm.MeasurementError):
+        pwm.duty_spread(str(path), 0.0, 60)
+
+
+def test_duty_spread_missing_or_garbled_file_fails(tmp_path):
+    assert pwm.main(["spread", str(tmp_path / "absent.txt"), "--start", "0", "--periods", "60"]) == 1
+    path = tmp_path / "noise_check.txt"
+    write(path, *spread_record(planted_duties(0.01)))
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert pwm.main(["spread", str(path), "--start", "0", "--periods", "60"]) == 1
+    t, pdm, _ = spread_record(planted_duties(0.01))
+    write(path, t, pdm)
+    with pytest.raises(pwm.MeasurementError):
+        pwm.duty_spread(str(path), 0.0, 60)
