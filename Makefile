@@ -53,7 +53,7 @@ crossings: $(GDS)
 # transistor cross-check of the noise estimate at xcompander.xmvb, outside CI: the estimate's share of
 # that device, then the whole modulator without and with its seeded drain current noise
 NOISE_CHECK := build/noise_check
-NOISE_SCALE := 10
+NOISE_SCALE ?= 1
 
 noise_check: $(GDS)
 	signoff sim benches/noise_check.toml noise_device --corner tt --samples 0 --out $(NOISE_CHECK)/estimate
