@@ -103,5 +103,67 @@ integrator core::
 
 The allowances and the scaled bandwidths are arithmetic on the parameter file
 and on those figures. The ss_cold and ff_hot runs use the tt parameter file
-with the corner's models. The estimate has not been checked against a
-transistor transient with a seeded noise source.
+with the corner's models. The cross-check that follows checks the estimate at
+one device on a transistor transient.
+
+Cross-check on transistors
+--------------------------
+
+The estimate is checked on transistors at its largest single device, the vref
+follower's xmvb in the compander (21.1% of the sampled noise power at tt). The
+zero-input bench of the whole modulator runs for 700 us at tt with a seeded
+current across xmvb's drain and source (benches/noise_check.sp), and again with
+that source at zero. The source is ngspice's trrandom, gaussian samples held for
+10 ns, sized to xmvb's drain current density from .noise at the top comparison's
+frozen point. That density is 0.369 pA/rtHz and flat within 20% from 50 kHz to
+3 MHz. Held samples of 10 ns have a flat density within 3% up to 8 MHz, above the
+comparisons' noise bandwidths of 2.6 to 8.3 MHz. trrandom draws from the seed
+that the run's header sets, so every run repeats its samples.
+
+The duty of each carrier period, from one rising slope edge to the next, is
+taken over the 62 whole periods after 40 us (scripts/pwm.py spread). The
+source's share is the difference in power of the spreads of the two runs. The
+run without the source spreads by only 0.0001 pp, so the simulator's timing
+resolution hides nothing and the source is applied at its real size. The
+interval given is the approximate 95% interval of a spread over 62 independent
+periods. The estimate's figure takes xmvb alone through the same coherent sum
+over the four events as the estimate (scripts/noise.py with --device), from the
+same parameter file.
+
+.. list-table:: Cross-check at xmvb, tt, zero input
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - duty spread per period, estimate for xmvb alone (pp)
+     - 0.142
+   * - duty spread per period, measured (pp)
+     - 0.097 (0.078 to 0.113)
+   * - measured over estimated, rms
+     - 0.68
+   * - measured with the source ten times larger, referred back (pp)
+     - 0.107 (0.086 to 0.125)
+   * - duty spread of the run without the source (pp)
+     - 0.0001
+
+The estimate reads xmvb 1.46 times high in rms (2.1 times in power), at the
+edge of a factor of 1.5, and the interval of the
+measurement does not reach the estimate. The run with the source ten times
+larger gives the same figure within its interval, so the response is linear and
+the difference is not an effect of the source's size. The likely cause is the
+estimate's event arithmetic. It takes xmvb's noise at the four decisions from
+frozen operating points and in phase, while most of it lies between 80 and
+800 kHz, near the carrier, where the follower's response in the running loop
+and the phases between events decide how much cancels. The estimate is not
+changed to agree. If the other large devices of the follower and the
+references are over-read alike, the dynamic range at tt is somewhat better than
+the estimate's 48.9 dB, and still far below 70 dB.
+
+Every figure of this section comes from one run on revision 3ac7354, with the
+schematic blocks and the extracted integrator core::
+
+   make noise_check
+
+It took 12 minutes, the two transients side by side on one thread each. The
+run with the larger source is ``make noise_check NOISE_SCALE=10`` on the same
+revision and took as long.

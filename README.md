@@ -121,6 +121,8 @@ make test    # the scripts' and the model's tests, the layout rule scripts, sign
 
 `make sweeps` runs the datasheet's sweeps outside CI (`make bias`, `source`, `supply`, `temperature`, `transfer`, `startup_slow`, `overload` and `model_sweeps`, on benches/datasheet.toml at ss_cold, tt and ff_hot, into build/datasheet). They take about an hour on 8 cores, and `make datasheet` then writes the datasheet's plots and generated tables. The datasheet lists each target's runs.
 
+`make noise_check` checks the noise estimate on transistors at its largest single device, outside CI. It runs the estimate with that device's share (benches/noise_check.toml), then the zero-input bench for 700 us at tt with and without a seeded noise current across the device, and prints the measured spread of the per-period duty beside the estimate's (scripts/noise_check.py). It takes about 12 minutes on two threads, and the noise budget by events records its figures.
+
 `make crossings` runs the block benches, zero and steps at the crossings of the ranges (benches/crossings.toml), outside CI. `make rules` measures LU.b and the wide-metal spacing rules on the drawn core with scripts/layout_rules.py. Both layout steps need KLayout and the KLAYOUT_PATH of the kit, which the Makefile sets from $PDK_ROOT.
 
 .ci/run installs what the tests use and runs `make sim`, then `make test`.
@@ -132,8 +134,8 @@ Three faults are planted by signoff's fault check, each a patch in tests/faults 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the top level |
-| benches | ngspice decks of the whole modulator (zero, steps, tone, startup, and the datasheet's startup_slow and overload) and of each block, the loop-gain benches, the model bench's transistor run (model_steps.cir), the noise decks, and the configurations of the crossings and the datasheet's sweeps |
-| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period, overload and recovery), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), noise.py (the noise estimate), layout_rules.py (LU.b and wide-metal spacing), model_sweep.py (the model's datasheet sweeps), datasheet.py and plots.py (the datasheet's plots and generated tables) |
+| benches | ngspice decks of the whole modulator (zero, steps, tone, startup, and the datasheet's startup_slow and overload) and of each block, the loop-gain benches, the model bench's transistor run (model_steps.cir), the noise decks and the noise cross-check (noise_check.sp), and the configurations of the crossings and the datasheet's sweeps |
+| scripts | pwm.py (duty, missing pulses, THD from the duty of each carrier period, its spread, overload and recovery), loop_gain.py (phase margin over a sweep of operating points), model_bench.py, model_fit.py, model_params.py and model_sim.py (the model bench, its fit, its parameter file and its Icarus runs), noise.py (the noise estimate), noise_check.py (its cross-check on transistors), layout_rules.py (LU.b and wide-metal spacing), model_sweep.py (the model's datasheet sweeps), datasheet.py and plots.py (the datasheet's plots and generated tables) |
 | model | pdm_modulator.sv, the real-number model, with its run driver and its self-checking bench |
 | layout | pdm_integrator.py, the drawn integrator core, and snapshot.py for its picture (doc/plots/integrator_layout.png) |
 | signoff | pdm.toml, integrator.toml, the locked limits, and the pending list |

@@ -55,3 +55,4 @@ The previous method, which integrated each device's input-referred noise flat to
 - vref noise also reaches vtri through vconst and the pair. That part appears in the capacitor term and correlates with the same device's reading error at the comparisons. The two are added in power.
 - The noise of the bench's PTAT and reference sources is left out.
 - The estimate is made at zero input only.
+- On a transistor transient with a seeded noise current across the vref follower's xmvb, the estimate reads that device 1.46 times high in rms (Noise budget by events, section Cross-check on transistors). The other devices are not checked that way.
