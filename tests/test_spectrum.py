@@ -4,6 +4,8 @@ import sys
 import numpy as np
 import pytest
 
+from traces import write_trace
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import pwm  # noqa: E402
 import spectrum  # noqa: E402
@@ -31,16 +33,6 @@ def at(frequencies, amplitudes, frequency):
 def bessel(order, x):
     angle = np.linspace(0.0, np.pi, 20001)
     return float(np.trapezoid(np.cos(order * angle - x * np.sin(angle)), angle) / np.pi)
-
-
-def write_trace(path, intervals, stop, high=1.2):
-    """A trace as the run driver writes it: a line at zero, two lines at each edge, a line at the stop."""
-    lines = ["0.000000000000e+00 0"]
-    for rise, fall in intervals:
-        lines += [f"{rise:.12e} 0", f"{rise:.12e} {high}", f"{fall:.12e} {high}", f"{fall:.12e} 0"]
-    lines.append(f"{stop:.12e} 0")
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
 
 
 # spectrum known answers
