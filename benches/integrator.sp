@@ -29,7 +29,7 @@ xbias ibias ibias 0 0 sg13_lv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * slopes between 3 and 7 units, the bow from each half, and the reversal from the slope
 * edge to the turn of itri
 .control
-save i(vsense) v(slope) v(vdd)
+save i(vsense) v(slope) v(vdd) v(pbias) v(xcompander.vref)
 tran 20n 160u 0 10n
 wrdata triangle.txt i(vsense) v(slope)
 let itri = i(vsense)*1e6
@@ -47,6 +47,17 @@ meas tran itri_peak max itri from=t_fall to=t_rise
 meas tran t_peak max_at itri from=t_fall to=t_rise
 meas tran itri_min min itri from=t_rise to=t_next
 meas tran t_min min_at itri from=t_rise to=t_next
+* pbias and vref over the period and over the middle of each ramp
+meas tran pbias_pp pp v(pbias) from=t_fall to=t_next
+meas tran vref_pp pp v(xcompander.vref) from=t_fall to=t_next
+meas tran pbias_down_max max v(pbias) from=down_high to=down_low
+meas tran pbias_down_min min v(pbias) from=down_high to=down_low
+meas tran pbias_up_max max v(pbias) from=up_low to=up_high
+meas tran pbias_up_min min v(pbias) from=up_low to=up_high
+meas tran vref_down_max max v(xcompander.vref) from=down_high to=down_low
+meas tran vref_down_min min v(xcompander.vref) from=down_high to=down_low
+meas tran vref_up_max max v(xcompander.vref) from=up_low to=up_high
+meas tran vref_up_min min v(xcompander.vref) from=up_low to=up_high
 let slope_up = 1.9/((up_high - up_low)*1e6)
 let slope_down = 1.9/((down_low - down_high)*1e6)
 let bow_up = 100*(1 - (up_mid - up_low)/(up_high - up_mid))
@@ -61,5 +72,29 @@ echo "reversal_top_ns = $&reversal_top"
 echo "reversal_bottom_ns = $&reversal_bottom"
 echo "itri_peak_ua = $&itri_peak"
 echo "itri_min_ua = $&itri_min"
+let pbias_pp_mv = pbias_pp*1e3
+let pbias_high = pbias_down_max
+if pbias_up_max > pbias_high
+  let pbias_high = pbias_up_max
+end
+let pbias_low = pbias_down_min
+if pbias_up_min < pbias_low
+  let pbias_low = pbias_up_min
+end
+let pbias_ramps_pp_mv = (pbias_high - pbias_low)*1e3
+let vref_high = vref_down_max
+if vref_up_max > vref_high
+  let vref_high = vref_up_max
+end
+let vref_low = vref_down_min
+if vref_up_min < vref_low
+  let vref_low = vref_up_min
+end
+let vref_ramps_pp_mv = (vref_high - vref_low)*1e3
+let vref_pp_mv = vref_pp*1e3
+echo "pbias_pp_mv = $&pbias_pp_mv"
+echo "vref_pp_mv = $&vref_pp_mv"
+echo "pbias_ramps_pp_mv = $&pbias_ramps_pp_mv"
+echo "vref_ramps_pp_mv = $&vref_ramps_pp_mv"
 .endc
 .end

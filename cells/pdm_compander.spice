@@ -58,12 +58,6 @@ xrcp pg pgc vss rhigh w=0.5u l=10u
 xmvb vb pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr vb vb vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * strong-inversion vgs less the follower's weak-inversion vgs, so vref is 0.15 to 0.2 V and rises at ff_hot
-xcvb vb vdd cap_cmim w=26u l=26u
-* pbias steps by about 2 mV at each reversal as the window's xthmax enters or leaves triode, and xmvb
-* passes the step to vref. the lag of about 0.2 us on vb moves that shift from the turn into the start of each
-* ramp, where it offsets the integrator's fast start. it must be sized again if the window's high
-* comparison changes. the capacitor goes to vdd, because to vss it held vb low during the supply ramp
-* and pdm pulsed to 0.84 V before the first carrier period at ff_hot
 xmfx fx pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcfx fx vss cap_cmim w=24u l=24u
 * dominant pole of the follower loop, below the vref and level-shift poles

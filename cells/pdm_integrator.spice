@@ -47,9 +47,17 @@ xmpa d5 d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpb m d5 vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 * two units of the diode, twice the pair current, steered to vtri or to its own diode
 xmpc na d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmna na na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnb vtri na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnac na vbc na2 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmna na2 na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnbc vtri vbc nb2 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb nb2 na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * always sinks the pair current from vtri, so up is 2i - i and down is -i
+* both sides are cascoded at one gate, so xmna and xmnb see the same drain voltage. vtri sits at
+* 0.2 to 0.28 V, and a bare 1/4 sink gained about 6% per 100 mV of drain in weak inversion, which
+* slowed the falling ramp near the bottom and sped the rising one: the fast start after each reversal
+xmtbc vbc tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbc vbc vbc vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* a narrow long diode puts the cascodes' sources near 0.15 V, below vtri less their own saturation
 
 * steering switches
 xmsw1 vtri slope m vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u

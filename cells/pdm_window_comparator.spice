@@ -10,8 +10,7 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd
 
 * ratio group 1:2:5:9
 * xthmin and xbias are two parallel pairs of series units, four times a unit's area at its w/l,
-* because they set the zero-input duty under mismatch. xthmax stays at one device a unit, since its
-* channel charge reaches pbias whenever it leaves saturation.
+* because they set the zero-input duty under mismatch
 xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xthmina thmin_a pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xthminac low pbias thmin_a vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,7 +27,19 @@ xthmax hmain pbias vdd vdd sg13_lv_pmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.
 xhdiode itri_high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xhcopy high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 8/8 for matching, which slows td_high from about 65 to 100 ns
-xhcas high vss hmain vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhcas high vss hmain vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+* four fingers put hmain about 0.08 V lower at the trip, which keeps xhdump off there at ss_cold
+
+* threshold dumps
+* while itri is below a threshold, the dump takes the excess of xthmax (or xthmin) and holds its
+* drain 0.2 to 0.25 V below vdd, so the source stays saturated and its gate charge no longer
+* follows the ramp onto pbias. hclamp is a strong-inversion vsg below vdd, so the clamp level
+* follows vdd over the corners. at 1.0 V there is only about 0.37 V between hmain at the trip and
+* vdd, and a lower hclamp lets the dump take part of ithmax at the trip (9% at ss_cold with 0.4/10)
+xclsink hclamp nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclref hclamp hclamp vdd vdd sg13_lv_pmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xhdump vss hclamp hmain vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xldump vss hclamp low vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * low comparison, itri_low against ithmin
 xldiode itri_low itri_low vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u

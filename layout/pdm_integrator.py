@@ -26,8 +26,9 @@ ROWS = [
     ["ptap", "xmk1", "xmt1a", "xmt1b", "ptap", "xmt1c", "xmt2a", "ptap", "xmt2b", "xmt2c", "xmk2", "ptap"],
     ["ptap", "xmc4", "xmc5", "ptap", "xmcb", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
      "ptap"],
-    ["ptap", "xmna", "xmnb", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5a", "xmt5b", "ptap", "xmin", "xmskn", "ptap"],
-    ["ntap", "xmt3", "xmt4", "ntap", "xmt6", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
+    ["ptap", "xmnac", "xmna", "xmnb", "xmnbc", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5a", "xmt5b", "ptap",
+     "xmbc", "xmin", "xmskn", "ptap"],
+    ["ntap", "xmt3", "xmt4", "xmtbc", "ntap", "xmt6", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
      "dummy/xmpa", "ntap", 1.0, "xmpd", "xmip", "xmskp", "ntap"],
 ]
 

@@ -114,7 +114,7 @@ The integrator bench at the crossings (`signoff sim benches/crossings.toml integ
 
 The steps bench (xcvb to vss, extracted core) gives 11.59, 11.48 and 11.23% at -1.6 uA, 89.42, 91.97 and 87.12% at +1.6 uA and no missing pulse at tt, ss_cold and ff_hot (`signoff sim signoff/pdm.toml startup steps --corner tt,ss_cold,ff_hot -j 1`). The tone bench gives a THD of 0.84% at tt (`signoff sim signoff/pdm.toml tone --corner tt`, extracted core), against 1.12% in the last whole run.
 
-Note that the ramp bows now rely on the pbias coupling from the window comparator's xthmax. If the high comparison of the window comparator is changed so that xthmax stays out of triode, the capacitor on vb must be sized again, and the odd part of the integrator's bow (3.0 to 3.8% with an ideal compander) will show in full. The lasting fix for that part belongs in the integrator.
+Note that the ramp bows now rely on the pbias coupling from the window comparator's xthmax. If the high comparison of the window comparator is changed so that xthmax stays out of triode, the capacitor on vb must be sized again, and the odd part of the integrator's bow (3.0 to 3.8% with an ideal compander) will show in full. The lasting fix for that part belongs in the integrator. xthmax is now held in saturation by a dump and the capacitor on vb has been removed (note "Threshold dumps and the integrator's sink").
 
 ### Compander bench at sf_hot_high
 
