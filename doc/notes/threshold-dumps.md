@@ -44,6 +44,10 @@ The integrator bench prints the peak-to-peak of pbias and of vref from one top r
 
 Over the ramps pbias is now flat within 0.24 mV at tt (0.14 mV at ss_cold, 0.40 mV at ff_hot), where before it followed the ramp. What is left over a whole period is a step of about 1 mV at each decision. It stays with the compander's pbias devices on an ideal source (3.09 mV), and it did not change with cascodes on the pull-ups of the gain stages (2.88 mV), so it comes from the window comparator's own switching and was not traced further. vref still moves by about 1 mV between the ramps, because the vref follower carries the expander current, which follows itri.
 
+## Mismatch
+
+The zero bench over 30 samples at tt (`signoff sim signoff/pdm.toml zero --corner tt --samples 30 -j 2`) gives a duty sigma of 0.548 pp (duty_mismatch_margin met, 0.733 pp before) and a carrier sigma of 3.54% of the mean (carrier_mismatch missed, 2.7% before). The supply current of the samples runs from 32.39 to 37.04 uA. Which devices add to the carrier's spread was not split.
+
 ## What was tried
 
 Every trial ran the integrator bench's deck and cells netlist from a signoff run, changed by hand and simulated with ngspice directly (extracted core). The bows use the bench's definitions.
@@ -84,4 +88,4 @@ The integrator bench was run with 0 V sources on the pair's mirror diode (xmpa),
 
 ## Open
 
-ramp_bow_down is missed at tt and ff_hot and ramp_bow_up at ff_hot, and the supply current at tt is 0.85 uA above its target. The sink's cascode needs vtri well above 0.2 V, so a lasting fix of the sink at ff_hot needs either more headroom under vtri (vref and the compressor's vgs set it) or a sink whose ratio does not depend on its drain. The pair loop's share needs the tail to follow I5 without the loop, for example from a PMOS copy of d5 into s. The 30-sample zero run (duty_mismatch_margin, carrier_mismatch) is not in this note.
+ramp_bow_down is missed at tt and ff_hot and ramp_bow_up at ff_hot, the supply current at tt is 0.85 uA above its target, and carrier_mismatch is missed. The sink's cascode needs vtri well above 0.2 V, so a lasting fix of the sink at ff_hot needs either more headroom under vtri (vref and the compressor's vgs set it) or a sink whose ratio does not depend on its drain. The pair loop's share needs the tail to follow I5 without the loop, for example from a PMOS copy of d5 into s.
