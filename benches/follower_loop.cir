@@ -45,5 +45,6 @@ rservo vtri 0 1meg
 
 * integrator guesses near mid-window at tt, so that the operating point is found at every
 * corner without leaning on the cascode diode's width
-.nodeset v(xintegrator.vcas)=0.53 v(xintegrator.s)=0.155 v(xintegrator.cmp)=0.7 v(xintegrator.g4)=0.24
+.nodeset v(xintegrator.vcas)=0.53 v(xintegrator.s)=0.19 v(xintegrator.cmp)=0.7 v(xintegrator.g4)=0.24
 .nodeset v(xintegrator.vbc)=0.42 v(xintegrator.na2)=0.12 v(xintegrator.nb2)=0.12 v(xintegrator.na)=0.4 v(xintegrator.d5)=0.5
+.nodeset v(xintegrator.vc5)=0.55 v(xintegrator.nbg)=0.36 v(xintegrator.nf)=0.18

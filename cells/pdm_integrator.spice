@@ -14,16 +14,21 @@ xmk2 tp itun tc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmt3 tp tp vdd vdd sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * transconductor pair, a current loop forces 0.82 itun in the vtri device
-xm4 p4 vtri s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
-xm5 p5 vconst s vss sg13_lv_nmos w=100u l=1u ng=10 as=34p ad=34p ps=206.8u pd=206.8u
-* 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA. a 200/1 pair
-* stalled the cold start at ff_hot with vtri above the window
+xm4 p4 vtri s vss sg13_lv_nmos w=200u l=2u ng=20 as=68p ad=68p ps=413.6u pd=413.6u
+xm5 p5 vconst s vss sg13_lv_nmos w=200u l=2u ng=20 as=68p ad=68p ps=413.6u pd=413.6u
+* 100 squares keep both below an inversion coefficient of 0.03 at 1.3 uA, and the 400 um2 of
+* each halve the pair's share of the carrier spread. a 200/1 pair stalled the cold start at
+* ff_hot with vtri above the window
 
 * pair cascodes
 xmc4 cmp vcas p4 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-xmc5 d5 vcas p5 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-* one gate for both, so the pair drains differ only by the log of the current ratio, as
-* they did on matched pmos diodes
+xmc5 d5 vc5 p5 vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+* xmc5 takes its gate from a diode on vconst. its source then falls with vgs(i5) exactly as s
+* does, so xm5 keeps its drain voltage along the ramp. on the shared gate its drain moved by the
+* log of i5, and the drain-induced gain of the weak-inversion pair bowed both ramps by -1.7%
+xmt7 vc5 tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcd vc5 vc5 vconst vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long diode sets xm5's drain near xm4's, 0.16 to 0.21 V over the corners
 xmt6 vcas tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcb vcas vcas s vss sg13_lv_nmos w=0.35u l=10u as=0.119p ad=0.119p ps=1.38u pd=1.38u
 * vcas rides a narrow long diode above s, whose 0.37 V drop at tt leaves the pair 0.13 to
@@ -32,9 +37,9 @@ xmcb vcas vcas s vss sg13_lv_nmos w=0.35u l=10u as=0.119p ad=0.119p ps=1.38u pd=
 * current comparison on cmp, xm4 against the itun copy
 xmt4 cmp tp vdd vdd sg13_lv_pmos w=3.28u l=10u as=1.115p ad=1.115p ps=7.24u pd=7.24u
 * the ratio of xmt4 to xmt3 sets the pair current against itun and so centres the carrier
-xccmp cmp vss cap_cmim w=18u l=18u
-* dominant pole of the loop. without the i4 copy mirror the loop keeps 57 degrees at 18 um
-* and follows the ramp more closely, which halves the rising-ramp bow. 13 um fell below 45 degrees
+xccmp cmp vss cap_cmim w=30u l=30u
+* dominant pole of the loop. the tail feedforward leaves s with about gm4 alone, and the 200/2
+* pair adds gate capacitance there, so the pole of s is lower and 18 um kept only 33 degrees
 xmls vdd cmp g4 vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmlsa g4 tn ls1 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlsb ls1 tn ls2 vss sg13_lv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -43,21 +48,40 @@ xmfb s g4 vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * a narrow sink raises g4, so cmp stays 0.13 V above the vtri-side cascode drain at ff_hot
 
 * slope mirror, gates always biased
-xmpa d5 d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpb m d5 vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpa d5 d5 vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpb m d5 vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * two units of the diode, twice the pair current, steered to vtri or to its own diode
-xmpc na d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4/2 units keep d5 near weak inversion. the gate charge of the d5 family lags the copies behind
+* i5, and at 2/4 the lag grew with i5 (moderate inversion), which sped the rising ramp near the
+* bottom and slowed the falling one: 0.6% of odd bow at ff_hot
+xmpc na d5 vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnac na vbc na2 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmna na2 na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnbc vtri vbc nb2 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnbc vtri nbg nb2 vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnb nb2 na vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * always sinks the pair current from vtri, so up is 2i - i and down is -i
-* both sides are cascoded at one gate, so xmna and xmnb see the same drain voltage. vtri sits at
-* 0.2 to 0.28 V, and a bare 1/4 sink gained about 6% per 100 mV of drain in weak inversion, which
-* slowed the falling ramp near the bottom and sped the rising one: the fast start after each reversal
+* xmna and xmnb must see the same drain voltage, because a 1/4 sink gains about 6% per 100 mV of
+* drain. vtri is only 0.12 to 0.21 V at ff_hot, too low for a plain cascode on the vtri side, so
+* xmnbc's gate is driven by an amplifier that holds nb2 at na2, and xmnbc may run in triode
 xmtbc vbc tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbc vbc vbc vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* a narrow long diode puts the cascodes' sources near 0.15 V, below vtri less their own saturation
+* a narrow long diode puts na2 near 0.13 V
+
+* sink drain amplifier
+xmst sat tp vdd vdd sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa sad na2 sat vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsb nbg nb2 sat vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsl1 sad sad vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsl2 nbg sad vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmscap vdd nbg vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate capacitance on nbg is the dominant pole, below the pole of nb2
+
+* pair tail feedforward
+xmpf nf d5 vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnf nf nf vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsf s nf vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a copy of i5 sinks from s, so xmfb carries only i4 and the cascode bias and the loop no
+* longer has to follow i5 by charging xccmp, which held i4 about 1% off along the ramps
 
 * steering switches
 xmsw1 vtri slope m vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -67,7 +91,7 @@ xmdump dump dump vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 * mirror drain barely moves and the follower node s takes no step at the reversal
 
 * over-range comparison, trips when the pair current falls below itun/9 (itri near 2 ithmax)
-xmpd cor d5 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd cor d5 vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmt5a cor tn t51 vss sg13_lv_nmos w=0.21u l=10u as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 xmt5b t51 tn vss vss sg13_lv_nmos w=0.21u l=10u as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
 xmip og cor vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u

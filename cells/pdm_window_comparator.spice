@@ -20,13 +20,22 @@ xbiasa bias_a pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4
 xbiasac ibias pbias bias_a vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasb bias_b pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasbc ibias pbias bias_b vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
-xthmax hmain pbias vdd vdd sg13_lv_pmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u
+xbiastrima ibias nbias trim_a vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbiastrimb trim_a nbias vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* takes about a 17th of a unit back from ibias, which lowers the zero-input duty by about 0.7 pp
+* and centres it between ss_cold and ff_hot
+xthmax hmain pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
+xthmaxh hhalf pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxhc hmain pbias hhalf vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4.5 units, half of ithmax, for a comparison at half scale. the dumps keep xthmax drawing its
+* whole current, and at full scale it cost 2.1 uA more than the supply target allows
 
-* high comparison, itri_high against ithmax
+* high comparison, itri_high/2 against ithmax/2
 * the cascode keeps the large ithmax drain off the comparison node, which cuts td_high from 160 to 40 ns
-xhdiode itri_high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xhdiode itri_high itri_high vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 xhcopy high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 8/8 for matching, which slows td_high from about 65 to 100 ns
+* 8/8 units for matching, which slows td_high from about 65 to 100 ns. the copy is one unit of
+* the two-unit diode and keeps its area at half the current
 xhcas high vss hmain vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 * four fingers put hmain about 0.08 V lower at the trip, which keeps xhdump off there at ss_cold
 

@@ -22,14 +22,15 @@ NETLIST = globals().get("netlist", "cells/pdm_integrator.spice")
 # fingers, "dummy/name" for one shorted finger of its size, "ptap" or "ntap" for a
 # substrate or well tie, or a number for extra space in um.
 ROWS = [
-    ["ptap", "dummy/xm4", "xm4/5", "xm5/5", "ptap", "xm5/5", "xm4/5", "dummy/xm4", "ptap"],
+    ["ptap", "dummy/xm4", "xm4/10", "ptap", "xm5/10", "ptap", "xm5/10", "ptap", "xm4/10", "dummy/xm4", "ptap"],
     ["ptap", "xmk1", "xmt1a", "xmt1b", "ptap", "xmt1c", "xmt2a", "ptap", "xmt2b", "xmt2c", "xmk2", "ptap"],
-    ["ptap", "xmc4", "xmc5", "ptap", "xmcb", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb",
-     "ptap"],
+    ["ptap", "xmc4", "xmc5", "ptap", "xmcb", "xmlsa", "xmlsb", "ptap", "xmlsc", "xmls", "xmfb", "ptap",
+     "xmcd", "xmnf", "xmsf", "ptap"],
     ["ptap", "xmnac", "xmna", "xmnb", "xmnbc", "xmsw1", "xmsw2", "xmdump", "ptap", "xmt5a", "xmt5b", "ptap",
-     "xmbc", "xmin", "xmskn", "ptap"],
-    ["ntap", "xmt3", "xmt4", "xmtbc", "ntap", "xmt6", "ntap", "dummy/xmpa", "xmpb/1", "xmpa", "xmpc", "xmpb/1",
-     "dummy/xmpa", "ntap", 1.0, "xmpd", "xmip", "xmskp", "ntap"],
+     "xmbc", "xmin", "xmskn", "ptap", "xmsl1", "xmsl2", "ptap"],
+    ["ntap", "xmt3", "xmt4", "xmtbc", "ntap", "xmt6", "ntap", "dummy/xmpa", "xmpb/1", "xmpf", "xmpa", "xmpc",
+     "xmpb/1", "dummy/xmpa", "ntap", 1.0, "xmpd", "xmip", "xmskp", "ntap"],
+    ["ntap", "xmt7", "xmst", "xmsa", "xmsb", "xmscap", "ntap"],
 ]
 
 # where each capacitor goes, by its top plate net: below the rows or right of them
