@@ -1,16 +1,17 @@
 .subckt pdm_output_comparator vdd vss itri_out iin_copy pdm pdm_b nbias pbias
 
-* itri_out diode and half-size copy, segments of three 4/10 in series
-* the long segments keep the copy error near 0.35% at 2.4 uA
-xitri_a1 itri_out itri_out ta1 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
-xitri_a2 ta1 itri_out ta2 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
-xitri_a3 ta2 itri_out vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
-xitri_b1 itri_out itri_out tb1 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
-xitri_b2 tb1 itri_out tb2 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
-xitri_b3 tb2 itri_out vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
-xitri_copy1 compare itri_out tc1 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
-xitri_copy2 tc1 itri_out tc2 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
-xitri_copy3 tc2 itri_out vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+* itri_out diode and half-size copy, segments of three 2/5 in series
+* 2/5 keeps the w/l of the earlier 4/10 at a quarter of the gate area, because that gate
+* capacitance over the diode's gm was a pole of 140 ns at the bottom of the window
+xitri_a1 itri_out itri_out ta1 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xitri_a2 ta1 itri_out ta2 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xitri_a3 ta2 itri_out vss vss sg13_lv_nmos w=2u l=5u as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xitri_b1 itri_out itri_out tb1 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xitri_b2 tb1 itri_out tb2 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xitri_b3 tb2 itri_out vss vss sg13_lv_nmos w=2u l=5u as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xitri_copy1 compare itri_out tc1 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xitri_copy2 tc1 itri_out tc2 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xitri_copy3 tc2 itri_out vss vss sg13_lv_nmos w=2u l=5u as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
 * iin_copy diode and half-size copy, cascoded, segments of two 20/8 in series
 xiin_a1 iin_drain iin_copy ia vdd sg13_lv_pmos w=20u l=8u ng=2 as=4.08p ad=3.8p ps=42.04u pd=20.76u
@@ -24,21 +25,25 @@ xiin_copy_cascode compare cascode_p copy_drain vdd sg13_lv_pmos w=3u l=1u as=1.0
 
 * the shunt carries no current at the decision, where compare equals itri_out, and lets
 * compare follow the ramp linearly on both edges
-xshunt compare itri_out vss rhigh w=0.5u l=700u
+xshunt compare itri_out vss rhigh w=0.5u l=350u
+* 350 um, because the 700 um strip put 33 fF on compare and a 60 ns lag behind the ramp
 
 * swing clamp, no current at the decision where compare equals itri_out
 * without it compare strays far on the long side of a short pulse, and with slow resistors the
 * edge that follows came 49 ns late at ff
-xclamp_up compare compare itri_out vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclamp_down itri_out itri_out compare vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclamp_up compare compare itri_out vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclamp_down itri_out itri_out compare vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5/0.5 clamps the same current as 1/1 with a quarter of the capacitance on compare
 
-* cascode bias, half a unit into a 0.3/10 diode
-xcascode_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcascode_sink cascode_p nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cascode bias, a quarter unit into a 0.15/10 diode
+* the same current density as half a unit into 0.3/10, at half the current
+xcascode_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcascode_sink cascode_p nbias vss vss sg13_lv_nmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * pair decides at compare = itri_out, where the copy has exactly the diode drain voltage
 * nmos pair, because the long itri_out diode sits too high for a pmos tail at 1.0 V
-xtail tail nbias vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtail tail nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* one unit, because the side nodes slewed too slowly on half a unit to keep a 150 ns pulse
 xpair_compare side_compare compare tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpair_itri side_itri itri_out tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4 um2, because the pair's offset over the shunt is a duty error
@@ -49,12 +54,14 @@ xload_itri side_itri side_itri vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p 
 xcross_compare side_compare side_itri vdd vdd sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xcross_itri side_itri side_compare vdd vdd sg13_lv_pmos w=0.8u l=1u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* current output stage to rail levels, twice the load current
-xsense_compare mirror_n side_compare vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmirror_diode mirror_n mirror_n vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmirror_out decision mirror_n vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* l=2u, with l=1u td_fall ran about 5 ns longer than td_rise at ff_hot
-xsense_itri decision side_itri vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* current output stage to rail levels, at the load current
+* 1/1 senses, half the earlier gate area on each side node, for the same output current
+* from the doubled tail
+xsense_compare mirror_n side_compare vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmirror_diode mirror_n mirror_n vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmirror_out decision mirror_n vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* l=4u, because td_fall ran 20 ns longer than td_rise at ff_hot with 0.5/2 and 1/2
+xsense_itri decision side_itri vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power-on hold
 * hold comes up with vdd through its capacitor and keeps pdm low until itri_out first wins,
