@@ -58,10 +58,16 @@ xrcp pg pgc vss rhigh w=0.5u l=10u
 xmvb vb pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmr vb vb vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * strong-inversion vgs less the follower's weak-inversion vgs, so vref is 0.15 to 0.2 V and rises at ff_hot
+xrvb vb vbf vss rhigh w=0.5u l=368u
+xcvbf vbf vdd cap_cmim w=38u l=38u
+* vb is filtered near 50 kHz outside the follower loop, because vref's noise moves every itri copy.
+* a lower pole gains little, and vref must settle within the benches' 40 us.
+* the capacitor returns to vdd, because to vss it holds vref low after the supply ramp and pdm pulses
+* before the first carrier period at ff_hot
 xmfx fx pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcfx fx vss cap_cmim w=24u l=24u
 * dominant pole of the follower loop, below the vref and level-shift poles
-xmf fx vb vref vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmf fx vbf vref vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfl vdd fx fg vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmflb fg nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfs vref pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
