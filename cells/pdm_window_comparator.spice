@@ -8,14 +8,20 @@ xpgen pgen nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xpgencas pbias iref pgen vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ratio group 1:2:5:9
-* xthmin and xbias are two parallel pairs of series units, four times a unit's area at its w/l,
-* because they set the zero-input duty under mismatch
+* ratio group 0.7:2:5:9.29
+* xbias is two parallel pairs of series units, four times a unit's area at its w/l, and xthmin a pair
+* and a stack of five, seven times, because they set the zero-input duty under mismatch
 xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xthmina thmin_a pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xthminac low pbias thmin_a vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xthminb thmin_b pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xthminbc low pbias thmin_b vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ithmin is 0.7 of a unit, half a unit from two units in series and a fifth from five, so that
+* the span of the thresholds is 7.3% wider than 1 to 9 units about the same middle and the
+* triangle passes the full-scale peaks at every corner
+xthminb1 thmin_b1 pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb2 thmin_b2 pbias thmin_b1 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb3 thmin_b3 pbias thmin_b2 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb4 thmin_b4 pbias thmin_b3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb5 low pbias thmin_b4 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasa bias_a pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasac ibias pbias bias_a vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasb bias_b pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
@@ -29,6 +35,15 @@ xthmaxh hhalf pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd
 xthmaxhc hmain pbias hhalf vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4.5 units, half of ithmax, for a comparison at half scale. the dumps keep xthmax drawing its
 * whole current, and at full scale it cost 2.1 uA more than the supply target allows
+xthmaxs1 hs1 pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs2 hs2 pbias hs1 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs3 hs3 pbias hs2 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs4 hs4 pbias hs3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs5 hs5 pbias hs4 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs6 hs6 pbias hs5 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs7 hmain pbias hs6 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a seventh of a unit from seven units in series raises the half-scale ithmax to 4.64 units
+* (ithmax 9.29), the top of the wider span
 
 * high comparison, itri_high/2 against ithmax/2
 * the cascode keeps the large ithmax drain off the comparison node, which cuts td_high from 160 to 40 ns
