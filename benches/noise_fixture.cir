@@ -46,4 +46,7 @@ iprobe_low 0 itri_low dc 0 ac 1
 
 .nodeset v(vtri)=0.3
 .nodeset v(xcompander.pg)=0.45 v(xcompander.expd)=0.65 v(xcompander.d1)=0.8 v(vconst)=0.3
+* vbf sits behind 1.2 MOhm and its capacitor, and at ff_hot the dc solution without a start
+* near vb met a singular matrix in gmin stepping in the capacitor points
+.nodeset v(xcompander.vbf)=0.4
 .nodeset v(xintegrator.vcas)=0.53 v(xintegrator.s)=0.155 v(xintegrator.cmp)=0.7 v(xintegrator.g4)=0.24
