@@ -1,17 +1,17 @@
 .subckt pdm_output_comparator vdd vss itri_out iin_copy pdm pdm_b nbias pbias
 
-* itri_out diode and half-size copy, segments of three 2/5 in series
-* 2/5 keeps the w/l of the earlier 4/10 at a quarter of the gate area, because that gate
-* capacitance over the diode's gm was a pole of 140 ns at the bottom of the window
-xitri_a1 itri_out itri_out ta1 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
-xitri_a2 ta1 itri_out ta2 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xitri_a3 ta2 itri_out vss vss sg13_lv_nmos w=2u l=5u as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xitri_b1 itri_out itri_out tb1 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
-xitri_b2 tb1 itri_out tb2 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xitri_b3 tb2 itri_out vss vss sg13_lv_nmos w=2u l=5u as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xitri_copy1 compare itri_out tc1 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
-xitri_copy2 tc1 itri_out tc2 vss sg13_lv_nmos w=2u l=5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xitri_copy3 tc2 itri_out vss vss sg13_lv_nmos w=2u l=5u as=0.68p ad=0.38p ps=4.68u pd=2.38u
+* itri_out diode and half-size copy, segments of three 4/10 in series
+* the long segments keep the copy error near 0.35% at 2.4 uA, which sets the comparator's share of
+* the duty under mismatch; 2/5 segments were faster at the bottom of the window but doubled that share
+xitri_a1 itri_out itri_out ta1 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xitri_a2 ta1 itri_out ta2 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xitri_a3 ta2 itri_out vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xitri_b1 itri_out itri_out tb1 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xitri_b2 tb1 itri_out tb2 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xitri_b3 tb2 itri_out vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xitri_copy1 compare itri_out tc1 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xitri_copy2 tc1 itri_out tc2 vss sg13_lv_nmos w=4u l=10u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xitri_copy3 tc2 itri_out vss vss sg13_lv_nmos w=4u l=10u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * iin_copy diode and half-size copy, cascoded, segments of two 20/8 in series
 xiin_a1 iin_drain iin_copy ia vdd sg13_lv_pmos w=20u l=8u ng=2 as=4.08p ad=3.8p ps=42.04u pd=20.76u

@@ -11,7 +11,10 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd
 * ratio group 0.7:2:5:9.29
 * xbias is two parallel pairs of series units, four times a unit's area at its w/l, and xthmin a pair
 * and a stack of five, seven times, because they set the zero-input duty under mismatch
-xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* xconst is four parallel pairs of series units, four times a unit's area at its w/l, because the
+* slope of itri follows iconst while the thresholds set the span, so its own mismatch is the carrier's
+xconsta const_a pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
+xconstac iconst pbias const_a vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
 xthmina thmin_a pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xthminac low pbias thmin_a vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ithmin is 0.7 of a unit, half a unit from two units in series and a fifth from five, so that

@@ -86,6 +86,29 @@ The integrator bench was run with 0 V sources on the pair's mirror diode (xmpa),
 - The pair loop makes the tail follow I5 by charging xccmp, so I4 is 0.3 to 1.1% low on the falling ramp and 1.3 to 0.3% high on the rising one between 3.1 and 1.5 uA at tt, and about 1.5 times that at ff_hot. This is part of the odd bow that remains.
 - itri_out lags vtri by about 100 ns at 3.6 uA and 120 ns at 1.9 uA. The shorter copy-gate loop (smaller xcex) left the bows unchanged.
 
+## Slope mirror, pair and half-scale ithmax
+
+The rows that the dumps left open were taken up in the integrator and the window comparator:
+
+- The slope mirror (xmpa, xmpb, xmpc, xmpd) is 4/2 units in place of 2/4, which keeps d5 near weak inversion. At 2/4 the gate charge of the d5 family lagged the copies behind I5 more at high I5 (moderate inversion), which sped the rising ramp near the bottom and slowed the falling one (0.6% of odd bow at ff_hot).
+- The pair is 200/2 (400 um2 each, half the pair's share of the carrier spread), and xmc5 takes its gate from its own long diode on vconst (xmt7, xmcd), so xm5 keeps its drain voltage along the ramp. On the shared cascode gate its drain moved by the log of I5, and the drain-induced gain of the weak-inversion pair bowed both ramps by -1.7%.
+- A copy of I5 sinks from s (xmpf, xmnf, xmsf), so xmfb carries only I4 and the cascode bias and the loop no longer follows I5 by charging xccmp. xccmp is 30 um, because the pole of s is lower with the feedforward and the larger pair, and 18 um kept only 33 degrees.
+- The vtri sink's cascode (xmnbc) is driven by a small amplifier that holds nb2 at na2 (xmst, xmsa, xmsb, xmsl1, xmsl2, xmscap), because vtri is too low at ff_hot for a plain cascode.
+- The high comparison is at half scale: xthmax is 4.5 units against itri_high/2 (a two-unit diode, xhdiode, and a one-unit copy), so the dumps' whole-time ithmax costs half as much supply current.
+
+Integrator core extracted, other blocks schematic, `signoff sim signoff/pdm.toml integrator window --corner tt,ss_cold,ff_hot --samples 0 -j 3` and `signoff sim signoff/pdm.toml model --corner tt --samples 0`:
+
+| Row | Limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| ramp_bow_up (%) | -2 to 2 | 0.82 | 0.26 | 0.09 |
+| ramp_bow_down (%) | -2 to 2 | 0.14 | -0.81 | -1.66 |
+| reversal_top (ns) | at most 200 | 192.9 | 183.6 | 157.1 |
+| window_delay_high (ns) | at most 200 | 91.7 | 83.4 | 81.9 |
+| window_delay_low (ns) | at most 200 | 98.5 | 101.7 | 105.3 |
+| thd_pct, model (%) | thd_low at most 1 | | 1.05 | |
+
+The ramp rows were met at every corner, but the model's THD at tt rose to 1.05% (1.03% by the exact spectrum), with h2 at 0.36 points of duty, so thd_low was missed. The duty against the level of the closed-loop triangle at tt showed why: its steps per 0.2 uA grew by about 8% within 0.4 to 0.9 uA of the top and fell by about 10% near the bottom, an even-order bend outside the levels (1.425 to 3.325 uA) at which the ramp bows are measured. This design was not kept alone. With the filter on the vref follower's reference added (note "Filter on the vref follower's reference"), the model bench gave 0.33, 0.39 and 0.62% at ss_cold, tt and ff_hot, and the rising ramp's bow rose to 2.04 to 2.17%, past its row; with the wider span of the thresholds as well (note "Pulses lost at the full-scale peaks") every row is met (signoff run recorded in the note "Top decision's noise bandwidth").
+
 ## Open
 
-ramp_bow_down is missed at tt and ff_hot and ramp_bow_up at ff_hot, the supply current at tt is 0.85 uA above its target, and carrier_mismatch is missed. The sink's cascode needs vtri well above 0.2 V, so a lasting fix of the sink at ff_hot needs either more headroom under vtri (vref and the compressor's vgs set it) or a sink whose ratio does not depend on its drain. The pair loop's share needs the tail to follow I5 without the loop, for example from a PMOS copy of d5 into s.
+carrier_mismatch and duty_mismatch_margin stand close to their limits (signoff run recorded in the note "Top decision's noise bandwidth"). The sink's cascode still needs vtri well above 0.2 V for its ratio to hold without the amplifier, so a lasting fix of the sink at ff_hot needs more headroom under vtri.

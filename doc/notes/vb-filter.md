@@ -1,6 +1,8 @@
 # Filter on the vref follower's reference
 
-vref's noise moves every Itri copy at once, by dvref/nUT, because vtri is held by the capacitor to vss. Before this change the flipped voltage follower's reference vb, made by xmvb into the diode xmr, carried the noise of both devices and of pbias straight to xmf's gate, and xmvb alone was the largest device in the sampled noise (36% at tt). vb is now filtered outside the follower loop. A resistor of rhigh (xrvb, 0.5/368, about 1.2 MOhm) takes vb to xmf's gate (vbf), and a 70 by 70 um cap_cmim (xcvbf, 7.35 pF) holds vbf to vss. With xmr's own 240 kOhm the pole is near 17 kHz. xmf's gate draws no current, so vref's dc level is unchanged, and the follower loop is unchanged because vbf is its reference input.
+vref's noise moves every Itri copy at once, by dvref/nUT, because vtri is held by the capacitor to vss. Before this change the flipped voltage follower's reference vb, made by xmvb into the diode xmr, carried the noise of both devices and of pbias straight to xmf's gate, and xmvb alone was the largest device in the sampled noise (36% at tt). vb is now filtered outside the follower loop. A resistor of rhigh (xrvb, 0.5/368, about 1.2 MOhm) takes vb to xmf's gate (vbf), and a cap_cmim (xcvbf) holds vbf. xmf's gate draws no current, so vref's dc level is unchanged, and the follower loop is unchanged because vbf is its reference input. This is the second of the three attempts toward the stretch row's 70 dB.
+
+The filter was first built with a 70 by 70 um cap_cmim (7.35 pF) to vss, a pole near 17 kHz with xmr's own 240 kOhm; the figures of the first table below are of that version. That version held vref low after the supply ramp, and pdm pulsed before the first carrier period at ff_hot; the run that showed it was not kept, so no figure of it is given here. The capacitor now returns to vdd and is 38 by 38 um (about 2.2 pF), a pole near 50 kHz, so that vref settles within the 40 us before the benches measure. A lower pole gains little, because the follower's own loop devices then set vref's noise.
 
 The netlist names xmvb and vb are kept, so the transistor cross-check (`make noise_check`) still injects across xmvb's drain and source.
 
@@ -32,7 +34,25 @@ signoff sim signoff/pdm.toml model --corner tt --samples 0 --out build/h5/model_
 | xiin_copy1, xiin_copy2 (output comparator) | 2.1 | 6.3 |
 | xref, xthmax, xpdiode | 12.6 | 8.2 |
 
-The model bench was run at tt only with this change alone. The rows at the other corners were run on the next change, which contains this one (note "Level shift of the vref follower").
+The figures of this table are of the 70 by 70 um version to vss, at tt only.
+
+## The kept version, model bench at each corner
+
+38 by 38 um to vdd, on the design with the threshold dumps, the slope mirror at 4/2 units and the half-scale ithmax (note "Threshold dumps and the integrator's sink"), schematic blocks with the extracted integrator core:
+
+```
+signoff run signoff/pdm.toml -j 6 --out build/h5/run
+signoff sim signoff/pdm.toml model --corner ff_hot --samples 0 --out build/h5/m_ff
+```
+
+| Model bench | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| dr_db (dB) | 52.01 | 51.26 | 51.54 |
+| dr_analytic_db (dB) | 52.29 | 51.14 | 50.86 |
+| thd_pct (%) | 0.33 | 0.39 | 0.62 |
+| thd_exact_pct (%) | 0.31 | 0.38 | 0.60 |
+
+In the whole run the model bench at ff_hot stopped in the noise estimate: the dc solution of a capacitor point met a singular matrix in gmin stepping, which scripts/noise.py counts as an error. The noise decks now start vbf near vb (a nodeset), and ff_hot comes from the second command above with that change. The same run found ramp_bow_up at 2.04 to 2.17% at the three corners, past its 2% row: the filter took away the steps of pbias that had reached vref through xmvb, and they had been offsetting part of the integrator's rising-ramp bow. The wider span of the thresholds (note "Pulses lost at the full-scale peaks") brought it back inside the row (signoff run of the next note).
 
 ## Filter on iin_copy
 
