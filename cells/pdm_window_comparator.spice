@@ -8,27 +8,65 @@ xpgen pgen nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xpgencas pbias iref pgen vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ratio group 1:2:5:9
-* xthmin and xbias are two parallel pairs of series units, four times a unit's area at its w/l,
-* because they set the zero-input duty under mismatch. xthmax stays at one device a unit, since its
-* channel charge reaches pbias whenever it leaves saturation.
-xconst iconst pbias vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* ratio group 0.7:2:5:9.29
+* xbias is two parallel pairs of series units, four times a unit's area at its w/l, and xthmin a pair
+* and a stack of five, seven times, because they set the zero-input duty under mismatch
+* xconst is four parallel pairs of series units, four times a unit's area at its w/l, because the
+* slope of itri follows iconst while the thresholds set the span, so its own mismatch is the carrier's
+xconsta const_a pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
+xconstac iconst pbias const_a vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
 xthmina thmin_a pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xthminac low pbias thmin_a vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xthminb thmin_b pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xthminbc low pbias thmin_b vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ithmin is 0.7 of a unit, half a unit from two units in series and a fifth from five, so that
+* the span of the thresholds is 7.3% wider than 1 to 9 units about the same middle and the
+* triangle passes the full-scale peaks at every corner
+xthminb1 thmin_b1 pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb2 thmin_b2 pbias thmin_b1 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb3 thmin_b3 pbias thmin_b2 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb4 thmin_b4 pbias thmin_b3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthminb5 low pbias thmin_b4 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasa bias_a pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasac ibias pbias bias_a vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasb bias_b pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xbiasbc ibias pbias bias_b vdd sg13_lv_pmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
-xthmax hmain pbias vdd vdd sg13_lv_pmos w=18u l=4u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u
+xbiastrima ibias nbias trim_a vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbiastrimb trim_a nbias vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* takes about a 17th of a unit back from ibias, which lowers the zero-input duty by about 0.7 pp
+* and centres it between ss_cold and ff_hot
+xthmax hmain pbias vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=19.36u pd=19.36u
+xthmaxh hhalf pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxhc hmain pbias hhalf vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4.5 units, half of ithmax, for a comparison at half scale. the dumps keep xthmax drawing its
+* whole current, and at full scale it cost 2.1 uA more than the supply target allows
+xthmaxs1 hs1 pbias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs2 hs2 pbias hs1 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs3 hs3 pbias hs2 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs4 hs4 pbias hs3 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs5 hs5 pbias hs4 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs6 hs6 pbias hs5 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xthmaxs7 hmain pbias hs6 vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a seventh of a unit from seven units in series raises the half-scale ithmax to 4.64 units
+* (ithmax 9.29), the top of the wider span
 
-* high comparison, itri_high against ithmax
+* high comparison, itri_high/2 against ithmax/2
 * the cascode keeps the large ithmax drain off the comparison node, which cuts td_high from 160 to 40 ns
-xhdiode itri_high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xhdiode itri_high itri_high vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 xhcopy high itri_high vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 8/8 for matching, which slows td_high from about 65 to 100 ns
-xhcas high vss hmain vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8/8 units for matching, which slows td_high from about 65 to 100 ns. the copy is one unit of
+* the two-unit diode and keeps its area at half the current
+xhcas high vss hmain vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+* four fingers put hmain about 0.08 V lower at the trip, which keeps xhdump off there at ss_cold
+
+* threshold dumps
+* while itri is below a threshold, the dump takes the excess of xthmax (or xthmin) and holds its
+* drain 0.2 to 0.25 V below vdd, so the source stays saturated and its gate charge no longer
+* follows the ramp onto pbias. hclamp is a strong-inversion vsg below vdd, so the clamp level
+* follows vdd over the corners. at 1.0 V there is only about 0.37 V between hmain at the trip and
+* vdd, and a lower hclamp lets the dump take part of ithmax at the trip (9% at ss_cold with 0.4/10)
+xclsink hclamp nbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xclref hclamp hclamp vdd vdd sg13_lv_pmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xhdump vss hclamp hmain vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xldump vss hclamp low vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * low comparison, itri_low against ithmin
 xldiode itri_low itri_low vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
