@@ -8,12 +8,12 @@ input by double-edge natural sampling. It runs from a zinc-air rail of 1.0 to
 1.32 V over 0 to 70 C and draws about 33 uA with its bias currents.
 
 The triangle against which the input is compared is a current, Itri, that
-ramps between the thresholds Ithmin (0.475 uA) and Ithmax (4.275 uA). It is
+ramps between the thresholds Ithmin (0.32 uA) and Ithmax (4.34 uA at tt, window bench of the signoff run). It is
 made in the log domain: the integrator capacitor (20 pF cap_cmim) holds the
 compressed voltage vtri, a weak-inversion transconductor charges it with a
 current that falls exponentially as vtri rises, and an expander turns vtri back
 into Itri, so the ramp in the current domain is straight. The whole triangle
-needs about 80 mV on the capacitor, and every weak-inversion device keeps its
+needs about 90 mV on the capacitor, and every weak-inversion device keeps its
 headroom at 1.0 V. A window comparator reverses the slope through a
 reset-dominant latch, and a current comparator sets ``pdm`` high while the input
 copy plus a quiescent bias of 2.375 uA is larger than Itri. The slope is set by
@@ -26,7 +26,7 @@ Block diagram
 ::
 
     iref ──► pdm_window_comparator ──slope, slope_b──► pdm_integrator ◄── itun (PTAT)
-             ratio group 1:2:5:9                        │ vtri      ▲ vconst
+             ratio group 0.7:2:5:9.29                  │ vtri      ▲ vconst
              slope latch, reset dominant                ▼           │
                 ▲ itri_high  ▲ itri_low    iconst ──► pdm_compander: compressor, expander,
                 └────────────┴───────────────────────  vref follower, Itri copies
@@ -121,8 +121,8 @@ Electrical characteristics
 --------------------------
 
 The table comes from the signoff runs of signoff/pdm.toml and
-signoff/integrator.toml that .ci/run made on a clean clone of this revision
-(spec/values.csv of each). Min and max are taken over the three corners, and
+signoff/integrator.toml on this revision (spec/values.csv of each, in
+build/signoff). Min and max are taken over the three corners, and
 typ is tt. A row that runs at tt alone gives only its typ, and a row over
 mismatch samples gives its statistic as typ or the range of its samples.
 signoff's values.csv names the netlist of every signoff/pdm.toml row
@@ -467,7 +467,7 @@ integrator core in those runs is the extracted one, as the view column says.
 Transfer and distortion
 -----------------------
 
-The duty rises with the input at 23.9 to 25.4 %/uA between -1.6 and +1.6 uA
+The duty rises with the input at 22.5 to 23.9 %/uA between -1.6 and +1.6 uA
 (model bench of the signoff run, transistors). The static points below come
 from the zero bench with a steady input (``make transfer``), and the line is
 the model's duty at the same corner (``make model_sweeps``).
@@ -568,25 +568,24 @@ the model's duty at the same corner (``make model_sweeps``).
 
 .. end generated
 
-At -2.0 uA the pulses vanish at every corner, and at +2.0 uA they merge into
-a steady high level at ss_cold and tt. The slope from 1.2 to 1.6 uA would
-give pulses or gaps of 140 to 160 ns there (past 100% at ss_cold), which the
-output stage loses, so the linear range of the transistors ends just inside
-the 4 uApp full scale. The model keeps 2 to 3% and 94 to 97% there at tt and
-ff_hot. At ss_cold the model holds pdm low at
-+2.0 uA from power-up, because its output waits for itri_out to exceed the
-input copy once, as the transistors' power-up hold does, and the input copy
-lies above the top of the triangle. The summing node moves by 5 to 12 mV over
-the input range.
+At the full-scale peaks the full_scale bench of the signoff run gives 3.90,
+4.60 and 4.71% at -2.0 uA and 100, 96.86 and 94.83% at +2.0 uA (ss_cold, tt,
+ff_hot). At ss_cold +2.0 uA leaves no gap in 10 of 20 carrier periods, so a
+full-scale sine clips at its positive peak there (Known limits); at tt and
+ff_hot both peaks keep a pulse and a gap in every period. The thresholds' span
+is 7.3% wider than the 1 to 9 units of the first revision for this (design note
+on the pulses lost at the full-scale peaks). The model gives 97.3, 94.9 and
+93.0% at +2.0 uA, and at ss_cold it holds pdm low at -2.0 uA from power-up,
+because its output waits for itri_out to exceed the input copy once, as the
+transistors' power-up hold does. The summing node moves by a few millivolts
+over the input range (table).
 
 The distortion of a 1 kHz tone comes from the model over ten tone periods,
 by the per-period fit of the duty (``make model_sweeps``). The 3.2 uApp points
 are the model bench's thd figures. A run that lost or gained pulses is not a
-valid per-period figure and is marked so. At ss_cold the 3.2 uApp run holds
-a runt pulse of the model before its output was made inertial (Known limits),
-the 4.0 uApp run loses pulses at the
-peaks, and at ff_hot the 4.0 uApp run splits pulses near the bottom of the
-triangle.
+valid per-period figure and is marked so. Only the 4.0 uApp run at ss_cold
+loses pulses (10, at the positive peaks); every other run keeps them, and the
+THD stays at or below 0.50% up to 3.2 uApp and 1.19% at 4.0 uApp.
 
 The model bench prints beside the fit the THD of the pulse train's exact
 spectrum, harmonics 2 to 8 over the same ten tone periods (thd_exact_pct).
@@ -643,17 +642,18 @@ near -50 dB.
 
 .. end generated
 
-The spectrum of pdm itself for the 1 kHz, 3.2 uApp tone at tt (model) is
-computed from the edge times over the same ten tone periods with a
-Blackman-Harris window. The tone is 456.6 mV (38.05% of the pulse height),
-the largest harmonic below 20 kHz is h3 at -49.4 dB, and the largest
-component between 20 kHz and the carrier is the sideband 2 kHz below it, at
--11.5 dB.
+The spectrum of pdm itself for the 1 kHz, 3.2 uApp tone at tt (model, ``make
+model_sweeps`` on the parameter files of the signoff run) is computed from the
+edge times over the same ten tone periods with a Blackman-Harris window. The
+tone is 439.9 mV (36.66% of the pulse height), the largest harmonic below
+20 kHz is h2 at -52.0 dB, and the largest component between 20 kHz and the
+carrier is the sideband 2 kHz below it, at -11.8 dB.
 
 .. image:: plots/spectrum_tt.png
 
-On transistors, the tone bench gives 0.80% THD at tt over one tone period
-(h2 0.164, h3 0.193 and h5 0.160% of duty), against the model's 0.58%. The
+On transistors, the tone bench of the signoff run gives 0.48% THD at tt over
+one tone period (h2 0.170, h3 0.012 and h5 0.033% of duty), against the
+model's 0.31%. The
 tone bench's duty of each carrier period is plotted below.
 
 .. image:: plots/tone_tt.png
@@ -1281,12 +1281,15 @@ within 1 pp.
 Supply current by block
 -----------------------
 
-The whole modulator draws 32.7 uA at tt with the bench's bias currents
-(supply_current row), 31.2 uA at ss_cold and 34.3 uA at ff_hot. The split by
-block comes from a scratch copy of the top level in which each block had its
-own 0 V source in its supply, run on the zero bench at tt on the schematic
+The whole modulator draws 33.5 uA at tt with the bench's bias currents
+(supply_current row of the signoff run), 32.0 uA at ss_cold and 34.9 uA at
+ff_hot. The split by block below was not run on this revision: it comes from a
+scratch copy of the top level of an earlier revision, in which each block had
+its own 0 V source in its supply, run on the zero bench at tt on the schematic
 (document Mismatch and supply current, section Supply current by block). That
-copy is not part of the project.
+copy is not part of the project. Since then the window comparator draws the
+whole of its half-scale ithmax at all times and the output comparator's tail
+is one unit, so their shares are not the ones below.
 
 .. list-table:: Supply current by block, zero bench, tt, schematic
    :header-rows: 1
@@ -1325,16 +1328,16 @@ models on the zero bench of the signoff run. There is no trim.
      - Value
      - Limit
    * - zero-input duty, sigma
-     - 0.733 pp (2 sigma 1.47 pp)
+     - 0.751 pp (2 sigma 1.50 pp)
      - 2 sigma below 2 pp
    * - carrier, sigma over mean
-     - 2.73%
+     - 2.60%
      - at most 3% (project row)
    * - supply current, every sample
-     - 30.3 to 34.7 uA
+     - 31.3 to 35.6 uA
      - at most 40 uA (project row)
 
-The duty's sigma splits by block as the window comparator 0.405 pp, the
+The split by block was not run on this revision. On an earlier revision the duty's sigma split by block as the window comparator 0.405 pp, the
 integrator 0.362 pp, the output comparator 0.226 pp, the input amplifier
 0.222 pp and the compander 0.077 pp, from runs with mismatch in one block at a
 time, 10 samples each, on the schematic (document Mismatch and supply current,
@@ -1345,12 +1348,18 @@ and 0.80 kHz for the window comparator.
 Noise
 -----
 
-ngspice has no periodic noise analysis, so the dynamic range is an estimate
-from .noise at frozen operating points, made by the model bench of the signoff
-run at each corner (design note on the noise estimate). The terms are
-input-referred densities averaged over 100 Hz to 8 kHz, and the sampled terms
-are the wideband noise of each comparison, one sample a carrier period,
-referred into the band. The full-scale sine is 4 uApp.
+ngspice has no periodic noise analysis, so the noise is an estimate from
+.noise at frozen operating points, made by the model bench of the signoff run
+at each corner (design note on the noise estimate, noise budget by events).
+The model carries it as seeded timing errors at the four events of a period
+and a seeded in-band input current, and the dynamic range dr_db comes from the
+spectrum of the model's pulse train, 100 Hz to 8 kHz, the idle channel against
+a 4 uApp full-scale sine: 51.5, 50.2 and 50.4 dB at ss_cold, tt and ff_hot.
+The table gives the estimate's terms, input-referred densities averaged over
+the band, with the sampled terms (each comparison's noise at its decision, one
+sample a carrier period) referred into the band; its own dynamic range is
+dr_analytic_db. The shot floor of the compared currents alone would allow
+63.6, 62.3 and 62.7 dB at the present noise bandwidths.
 
 .. generated noise
 
@@ -1454,7 +1463,7 @@ transistor run at the same corner (preset start, input stepped through 0,
 Layout
 ------
 
-The integrator core is drawn (29994 um2) and extracted, and every other block
+The integrator core is drawn (42758 um2, signoff run of signoff/integrator.toml) and extracted, and every other block
 is a schematic in this revision.
 
 .. image:: plots/integrator_layout.png
@@ -1462,31 +1471,31 @@ is a schematic in this revision.
 Known limits
 ------------
 
-These are the limits of this revision. The first is the specification's
-stretch row that is not met, which signoff/pending lists with its best
-figure. The other stretch row, THD below 1%, is met at every corner since the
-model's output delay was made inertial: 0.70% at ss_cold, 0.58% at tt and
-0.69% at ff_hot (model bench of this revision at each corner, design note on
-the runt pulse in the model). The THD table above and the 1.13% in it come
-from the sweeps before that change.
+These are the limits of this revision, each listed in signoff/pending with its
+best figure. The other stretch row, THD below 1%, is met at every corner:
+0.30, 0.31 and 0.50% at ss_cold, tt and ff_hot (model bench of the signoff run).
 
-- Dynamic range (stretch, at least 70 dB): 46.7 dB at every corner, noise
-  estimate of the model bench. The sampled noise of the top reversal and of
-  the output crossing dominates.
+- Dynamic range (stretch, at least 70 dB): 51.5, 50.2 and 50.4 dB at ss_cold, tt and
+  ff_hot from the spectrum of the model's pulse train (51.7, 50.3 and 50.2 dB by the
+  analytic estimate), model bench of the signoff run. Three attempts are
+  recorded in the design notes; the shot floor of the compared currents alone
+  allows about 62.3 dB at tt at the present noise bandwidths (Noise).
+- Full scale: at ss_cold a static +2.0 uA leaves no gap in 10 of 20 of the
+  bench's carrier periods, so a full-scale sine clips at its positive peak
+  there; at tt and ff_hot both peaks keep a pulse and a gap in every period
+  (full_scale bench of the signoff run, design note on the pulses lost at the
+  full-scale peaks).
 - Slow supply ramp: with the supply and bias currents rising over 1 ms, pdm is
-  high for up to 272.6 us at ff_hot before the first carrier period (design note
-  on the slow supply ramp). The power-up hold holds only for a supply that
-  rises in about 10 us.
+  high for up to @SLOW@ us before the first carrier period (``make
+  startup_slow``, design note on the slow supply ramp). The power-up hold
+  holds only for a supply that rises in about 10 us.
 - Source impedance: a source with less than 20 MOhm to vss moves the
-  zero-input duty by more than 0.5 pp (design note on the source impedance).
-- Full scale: at -2.0 uA the pulses vanish at every corner, and at +2.0 uA
-  pdm stays high at ss_cold and tt (zero bench). The slope from 1.2 to 1.6 uA
-  would put the duty there within 1.7% of 0 or 100% (past 100% at ss_cold), so
-  pulses or gaps of 140 to 160 ns are lost, and a full-scale sine clips at its
-  peaks (design note on the pulses lost at the full-scale peaks).
-- Model: the model holds pdm low at +2.0 uA from power-up at ss_cold, and at
-  ff_hot it splits pulses near the bottom of the triangle, which gives the
-  extra pulses of the 4.0 uApp tone.
+  zero-input duty by more than 0.5 pp (``make source``, design note on the
+  source impedance).
+- Model: at ss_cold the model holds pdm low at -2.0 uA from power-up, and
+  its 4.0 uApp tone loses 10 pulses at the positive peaks there, as the
+  transistors lose the gaps at +2.0 uA. Its zero-input duty lies 1.1 to 2.1
+  points below the transistors' (Model against transistors).
 
 Runs and commands
 -----------------
@@ -1531,14 +1540,12 @@ layout/snapshot.py. The tables between the comments ``generated`` and ``end
 generated`` in the source of this document are generated and are not edited by
 hand.
 
-The tables and plots come from the last run of each target on the cells and
-benches of this revision, on 8 cores beside other runs. With four runs at once
-for source, supply, temperature and transfer and three for the others, the
-wall times were
-about 3 and 7 minutes for the iref and itun sweeps, 2 minutes for the lowest
-itun, 11 and 5 minutes for the two source sweeps, 8, 7 and 13 minutes for
-supply, temperature and transfer, 8 minutes for startup_slow, 4 minutes for
-overload, and 169 s for model_sweeps on the parameter files of the signoff
-run. The rows that a sweep leaves outside their limits, such as carrier_margin
-at itun x 0.9 at ss_cold, are results of the sweep, and the tables above give
-them as run.
+The tables and plots come from one run of each target on the cells and
+benches of this revision, made on 8 cores beside the signoff run of
+signoff/pdm.toml and beside each other (``make -j 2 bias source ... JOBS=1``,
+then ``make -j 3 supply temperature transfer JOBS=2``, ``make startup_slow
+overload JOBS=3`` and the lowest itun and the 20 MOhm source by their signoff
+sim commands), so their wall times were not kept as a measure of their cost.
+``make model_sweeps`` ran on the parameter files of that signoff run. The rows
+that a sweep leaves outside their limits, such as carrier_margin at itun x 0.9
+at ss_cold, are results of the sweep, and the tables above give them as run.

@@ -11,10 +11,15 @@ Rows 21 to 27 are the findings of the review of the first cut, rows 28 to 33
 those of the review of the drawn core, and rows 34 to 38 those of the review
 of the plan for the model. Rows 39 to 41 are failures that the datasheet's
 sweeps found, with the extracted integrator core, the other blocks on the
-schematic and, for row 41, the model. "The fourth whole run" is the signoff run of
-signoff/pdm.toml that .ci/run made on a clean clone of the revision that this
-table describes, with the extracted integrator core, the other blocks on the
-schematic and the real-number model. "The third whole run" is the same kind
+schematic and, for row 41, the model. Rows 42 and 43 are the findings R4 and R5
+of the review of the plan for revision 2 (PDM modulator architecture, section
+Revision 2, subsection Noise: the sampled terms). "The fifth whole run" is
+`signoff run signoff/pdm.toml` on the revision that this table describes,
+with the extracted integrator core, the other blocks on the schematic and the
+real-number model, the run that the datasheet and the README name. "The fourth whole run" is the signoff run of
+signoff/pdm.toml that .ci/run made on a clean clone of the revision before the
+threshold dumps and the filter on vb, with the extracted integrator core, the
+other blocks on the schematic and the real-number model. "The third whole run" is the same kind
 of run on the revision before the model. "The second whole run" is the same kind of run on the revision
 before the changes of this revision to the window comparator, the amplifier,
 the output comparator, the integrator and the compander.
@@ -440,10 +445,17 @@ run and printed at every corner, but it gates nothing until it is met.
        in the compander moves a 2 mV step of pbias into the start of each
        ramp, where it offsets the integrator's own odd bow.
      - minor now
-     - Carried past the specification. The model fits the ramps as the
-       closed-loop trace gives them, so the correction is in the model too.
-     - ramp_bow_up, ramp_bow_down and tone_thd_target rows, and the model
-       bench's THD at every corner.
+     - Mended at its cause. Dumps (xhdump, xldump) take the excess of
+       xthmax and of the xthmin stack while itri is below them, so both stay
+       saturated and their gate charge no longer follows the ramp onto
+       pbias; xcvb is removed. The integrator's own bow was then taken up in
+       the integrator: a cascoded vtri sink with a driven cascode gate, the
+       slope mirror at 4/2 units, a 200/2 pair with its own cascode gate and
+       a tail feedforward (design note on the threshold dumps).
+     - ramp_bow_up 1.97, 1.41 and 0.57% and ramp_bow_down 0.09, 0.84 and 1.36% (ss_cold, tt, ff_hot), the bow
+       and duty_zero rows, and the model bench's THD at every corner, in the
+       fifth whole run. The integrator bench prints pbias over the ramps:
+       0.24 mV at tt on the design of the note.
    * - 30
      - review of the drawn core (D3)
      - xmcb in the integrator was 0.35 um wide partly so that the
@@ -535,13 +547,18 @@ run and printed at every corner, but it gates nothing until it is met.
        noise that each comparison samples, took the capacitor term over one
        leg and counted iconst twice.
      - serious (stretch row)
-     - scripts/noise.py integrates each comparison's noise at its decision
-       node to ten times its slowest pole, takes one sample an edge and
-       refers it into the band, takes the capacitor term over both legs,
-       counts iconst once in the capacitor term, and lists the terms
-       largest first.
-     - model bench dr_db, 46.7 dB at every corner in the fourth whole run
-       (design note on the noise estimate).
+     - scripts/noise.py takes each event's noise at its decision node over
+       the node's own transfer, divided by the node's slew at the event from
+       the same frozen point and a transient at that event, takes the
+       capacitor term over both legs, counts iconst once, and lists the terms
+       largest first. The model carries the noise as seeded timing errors at
+       the four events and a seeded in-band input current, and dr_db comes
+       from the spectrum of the model's pulse train.
+     - model bench dr_db 51.5, 50.2 and 50.4 dB with dr_analytic_db 51.7, 50.3 and 50.2 dB beside it
+       (ss_cold, tt, ff_hot) in the fifth whole run; the transistor
+       cross-check at xmvb (``make noise_check``, noise budget by events)
+       measured 0.097 pp of per-period duty spread against 0.142 pp
+       estimated, on the revision before the filter on vb.
    * - 39
      - datasheet sweeps
      - Supply, iref and itun rising together over 1 ms. The latch sets at
@@ -568,6 +585,44 @@ run and printed at every corner, but it gates nothing until it is met.
        that the per-period fit counts, so the model's THD there is 1.13%
        where 0.88% is left without it.
      - minor (stretch row)
-     - Not fixed in this revision. The model's output needs an inertial
-       delay (design note on the runt pulse in the model).
-     - ``make model_sweeps`` on the parameter files of the signoff run.
+     - The model's output has an inertial delay, so a pulse shorter than
+       the output comparator's delay is dropped, as the transistors drop it
+       (design note on the runt pulse in the model).
+     - thd_low row: 0.30, 0.31 and 0.50% (ss_cold, tt, ff_hot) in the fifth whole run, and
+       ``make model_sweeps`` on its parameter files.
+   * - 42
+     - review of the plan for revision 2 (R4)
+     - Filtering the steady bias lines cannot reach 70 dB. The expander's
+       shot noise alone over the top comparison's noise bandwidth is 2 to
+       4 nA against about 1.1 nA allowed per event; integrating over the
+       real transfer removes at most 8 dB of the old estimate's pessimism,
+       so about 55 to 60 dB is reachable.
+     - serious (stretch row)
+     - The noise budget by events gives each event's current noise, its
+       noise bandwidth, the shot floor that no filter removes (62.3 dB at tt
+       at the present bandwidths) and the allowance for 70 dB. Three
+       attempts are recorded: filters on nbias, pbias and vb (reverted, the
+       biases no longer settled), the filter on the vref follower's
+       reference (kept), and a slower top decision within its delay row
+       (not kept). No comparison is slowed past its delay rows. The stretch
+       row stays in signoff/pending with its best figure.
+     - model bench dr_db 51.5, 50.2 and 50.4 dB and dr_analytic_db 51.7, 50.3 and 50.2 dB (ss_cold, tt,
+       ff_hot) in the fifth whole run; design notes on the bias-line
+       filters, the filter on the vref follower's reference and the top
+       decision's noise bandwidth.
+   * - 43
+     - review of the plan for revision 2 (R5)
+     - An RC behind xthmax's gate: xthmax left saturation in each period
+       and its gate couples the ramp (row 29); behind a filter the same
+       charge would move Ithmax by about 10% at the top decision, about
+       5 pp of zero-input duty.
+     - serious
+     - Row 29 was mended first: the dumps keep xthmax and the xthmin stack
+       saturated. The one filter kept is at the vref follower's reference
+       (xrvb and xcvbf on vbf, with its capacitor to vdd), outside the
+       follower loop and behind no mirror gate that a ramp reaches. Filters
+       at nbias and pbias were built and reverted (design note on the
+       bias-line filters).
+     - bow 1.24, 0.84 and 0.43%, ramp_bow_up 1.97, 1.41 and 0.57%, ramp_bow_down 0.09, 0.84 and 1.36% and duty_zero
+       51.32, 50.28 and 49.29% (ss_cold, tt, ff_hot) in the fifth whole run, with the filter
+       in.

@@ -88,10 +88,65 @@ capacitor term beside the floor. 70 dB needs either noise bandwidths of a few
 hundred kilohertz at the reversals (delays near 1 us) or several times the
 current at every compared node.
 
+Events in the signoff run of this revision
+------------------------------------------
+
+The model bench of the signoff run of this revision (``signoff run
+signoff/pdm.toml``, build/signoff/pdm, schematic blocks with the extracted
+integrator core) prints the same event figures at each corner, with the filter
+on the vref follower's reference, the wider span of the thresholds and the
+faster output comparison in. The sections above were run on revision aa10545,
+before those changes.
+
+.. list-table:: Events in the signoff run, zero input, current noise at the decision (nA rms) with the shot floor and the noise bandwidth
+   :header-rows: 1
+
+   * - Event
+     - ss_cold
+     - tt
+     - ff_hot
+   * - bottom reversal
+     - 1.58 (floor 0.80, 3.23 MHz)
+     - 2.08 (floor 1.03, 5.16 MHz)
+     - 2.18 (floor 1.02, 4.88 MHz)
+   * - rising crossing
+     - 7.64 (floor 1.99, 2.75 MHz)
+     - 9.09 (floor 2.16, 3.19 MHz)
+     - 9.45 (floor 2.06, 2.84 MHz)
+   * - top reversal
+     - 12.93 (floor 3.39, 4.27 MHz)
+     - 16.16 (floor 4.38, 6.90 MHz)
+     - 18.26 (floor 4.58, 7.32 MHz)
+   * - falling crossing
+     - 7.36 (floor 1.90, 2.50 MHz)
+     - 10.31 (floor 2.42, 3.98 MHz)
+     - 9.01 (floor 1.97, 2.61 MHz)
+   * - floors alone (dB)
+     - 63.6
+     - 62.3
+     - 62.7
+   * - dr_analytic_db (dB)
+     - 51.7
+     - 50.3
+     - 50.2
+   * - dr_db, spectrum of the model's pulse train (dB)
+     - 51.5
+     - 50.2
+     - 50.4
+
+Against the figures above, the top reversal's current noise fell from 20.6
+to 16.2 nA at tt and the crossings' from 10.9 and 11.5 to 9.1 and 10.3 nA,
+mostly by the filter on vb (design note on the filter on the vref follower's
+reference). The floors stand where they stood, near 62 to 64 dB, so the
+design's reach at its present currents and bandwidths is unchanged, and each
+event is still 2 to 4 times above its floor. The three attempts toward 70 dB
+are the design notes on the bias-line filters, the filter on the vref
+follower's reference and the top decision's noise bandwidth.
+
 Runs
 ----
 
-Every figure above comes from scripts/noise.py on revision aa10545 with the tt
+Every figure of the first two sections comes from scripts/noise.py on revision aa10545 with the tt
 parameter file (tests/cases/model_tt.params), run from a development
 configuration that includes signoff/pdm.toml and adds one command bench with
 the five blocks in its cell list, the schematic blocks and the extracted

@@ -1,16 +1,16 @@
 # linlog-pdm-modulator
 
-linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the whole triangle of 0.5 to 4.5 uA needs only about 80 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
+linlog-pdm-modulator is a subthreshold log-domain pulse-width modulator on IHP SG13G2 for the Class-D output of a hearing-aid chip. It turns a current-mode audio signal into a pulse train near 100 kHz by double-edge natural sampling, runs from a zinc-air rail of 1.0 to 1.32 V over 0 to 70 C, and draws under 40 uA with its bench bias currents. The triangle is made in the log domain: the integrator capacitor holds the compressed voltage vtri, so the window of 0.32 to 4.34 uA (window bench at tt) needs only about 90 mV on the capacitor, and every weak-inversion device keeps its headroom at 1.0 V.
 
 The whole modulator is built at transistor level, the integrator core is drawn and extracted, and a real-number SystemVerilog model of the whole modulator is fitted from block runs at each corner. doc/datasheet.rst is the datasheet: pins, operating conditions with the tolerances of the bias currents and the input source, electrical characteristics over the corners, the main curves, start-up, overload, noise and the known limits of this revision. The design has no synthesised logic (the slope latch and the output stage are transistors in their blocks), so it has no OpenROAD flow and no logic fault.
 
-The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 29994 um2 (signoff run signoff/integrator.toml). Its extracted wiring adds 797 fF in all, 170 fF of it on vtri (160 fF of that to vss) and 0.06 fF from slope onto vtri (extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
+The integrator core is drawn by layout/pdm_integrator.py, a klayout.db script that places the kit's PCells in rows from the devices of cells/pdm_integrator.spice and routes them on short metal2 stubs, metal3 tracks and metal4 trunks. The 20 pF capacitor is four 57.5 um cap_cmim units, because one MIM device may not exceed 5625 um2. The drawn core is 42758 um2 (signoff run signoff/integrator.toml on this revision, SIGNOFF PASS). Its extracted wiring adds 1308 fF in all, 248 fF of it on vtri (225 fF of that to vss) and 0.06 fF from slope onto vtri (sum of the wiring capacitors of the extracted netlist of the signoff run of signoff/pdm.toml). `make layout` writes the GDS into build/gds, and it is never committed. signoff/pdm.toml simulates the extracted core in every row, and signoff/integrator.toml holds the carrier row on it with DRC and LVS.
 
 ## Blocks
 
 ```
  iref ──► pdm_window_comparator ──slope, slope_b──► pdm_integrator ◄── itun (PTAT)
-          ratio group 1:2:5:9                        │ vtri      ▲ vconst
+          ratio group 0.7:2:5:9.29                  │ vtri      ▲ vconst
           slope latch, reset dominant                ▼           │
              ▲ itri_high  ▲ itri_low    iconst ──► pdm_compander: compressor, expander,
              └────────────┴───────────────────────  vref follower, Itri copies
@@ -38,67 +38,66 @@ The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one com
 
 ## Results
 
-The figures come from one `signoff run signoff/pdm.toml` on this revision, the one that .ci/run made on a clean clone, with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. The rows whose bench is model come from the real-number model in Icarus, fitted from block runs at the same corner in the same run. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
+The figures come from one `signoff run signoff/pdm.toml` on this revision (build/signoff/pdm, 8 cores, with the datasheet's sweeps running beside it), with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. It ended SIGNOFF OPEN: every row is met except the two that signoff/pending lists, the stretch row dynamic_range and the project's row full_scale_peaks at ss_cold, and both planted faults in it were caught. The rows whose bench is model come from the real-number model in Icarus, fitted from block runs at the same corner in the same run. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
-| carrier | 75 to 125 kHz | 79.4 | 96.5 | 110.8 | zero | met |
-| duty_zero | 48 to 52% | 51.13 | 49.92 | 48.55 | zero | met |
-| duty_mismatch | sigma at most 1 pp | | 0.733 | | zero, 30 samples | met |
-| step_negative | at most 15% | 11.04 | 11.25 | 10.83 | steps | met |
-| step_positive | at least 85% | 91.65 | 88.98 | 87.01 | steps | met |
+| carrier | 75 to 125 kHz | 81.4 | 93.0 | 99.4 | zero | met |
+| duty_zero | 48 to 52% | 51.32 | 50.28 | 49.29 | zero | met |
+| duty_mismatch | sigma at most 1 pp |  | 0.751 |  | zero, 30 samples | met |
+| step_negative | at most 15% | 13.53 | 13.86 | 13.90 | steps | met |
+| step_positive | at least 85% | 89.61 | 87.31 | 85.68 | steps | met |
 | missing_pulses | 0 | 0 | 0 | 0 | steps | met |
-| supply_current | at most 40 uA | | 32.7 | | zero | met |
-| tone_thd | at most 3% | | 0.80 | | tone | met |
-| startup | at most 100 us | 41.1 | 32.3 | 26.0 | startup | met |
+| supply_current | at most 40 uA |  | 33.5 |  | zero | met |
+| tone_thd | at most 3% |  | 0.48 |  | tone | met |
+| startup | at most 100 us | 40.2 | 32.7 | 27.4 | startup | met |
 | amplifier_margin | at least 45 degrees | 63.9 | 65.3 | 62.7 | amplifier_loop | met |
-| follower_margin | at least 45 degrees | 60.7 | 57.3 | 57.0 | follower_loop | met |
-| thd | at most 3% | 1.13 | 0.58 | 0.69 | model | met |
-| model_gain | at most 10% | 2.10 | 2.37 | 3.36 | model against transistors | met |
-| thd_low (stretch) | at most 1% | 1.13 | 0.58 | 0.69 | model | met at tt and ff_hot, not at ss_cold |
-| dynamic_range (stretch) | at least 70 dB | 46.7 | 46.7 | 46.7 | model, noise estimate | not met |
+| follower_margin | at least 45 degrees | 59.5 | 55.4 | 55.5 | follower_loop | met |
+| thd | at most 3% | 0.30 | 0.31 | 0.50 | model | met |
+| model_gain | at most 10% | 0.95 | 0.57 | 0.69 | model against transistors | met |
+| thd_low (stretch) | at most 1% | 0.30 | 0.31 | 0.50 | model | met |
+| dynamic_range (stretch) | at least 70 dB | 51.5 | 50.2 | 50.4 | model, noise carried by the model | not met, in signoff/pending |
 
-The thd and thd_low figures above come from that run, before the model's output delay was made inertial. The model bench of this revision gives 0.70, 0.58 and 0.69% at ss_cold, tt and ff_hot, so thd_low is met at every corner (design note on the runt pulse in the model).
-
-The model bench prints, beside its rows, the model's and the transistors' figures at the same corner. The model's THD comes from ten periods of the 1 kHz tone at 3.2 uApp, the tone bench's from one period on transistors, both by the per-period fit of scripts/pwm.py. Harmonics are in percent of duty.
+The model bench prints, beside its rows, the model's and the transistors' figures at the same corner. The model's THD comes from ten periods of the 1 kHz tone at 3.2 uApp by the per-period fit of scripts/pwm.py, with the exact spectrum of its pulse train beside it (thd_exact_pct: 0.27, 0.29 and 0.48% at ss_cold, tt and ff_hot); the tone bench's comes from one period on transistors. Harmonics are in percent of duty.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| zero-input duty, model / transistors (%) | 50.28 / 51.13 | 49.50 / 49.92 | 48.38 / 48.56 |
-| carrier, model / transistors (kHz) | 79.6 / 79.4 | 96.6 / 96.5 | 111.3 / 110.8 |
-| duty at -1.6 uA, model / transistors (%) | 10.70 / 10.55 | 11.57 / 11.00 | 11.85 / 10.70 |
-| duty at +1.6 uA, model / transistors (%) | 90.10 / 91.66 | 87.72 / 89.00 | 85.65 / 87.07 |
-| gain, model / transistors (%/uA) | 24.81 / 25.35 | 23.80 / 24.37 | 23.06 / 23.87 |
-| h2, h3, h5 of the model (%) | 0.181, 0.290, 0.157 | 0.127, 0.131, 0.111 | 0.227, 0.042, 0.096 |
-| h2, h3, h5 of the tone bench (%) | | 0.164, 0.193, 0.160 | |
+| zero-input duty, model / transistors (%) | 49.23 / 51.32 | 48.77 / 50.29 | 48.18 / 49.30 |
+| carrier, model / transistors (kHz) | 81.7 / 81.4 | 93.4 / 93.0 | 99.9 / 99.4 |
+| duty at -1.6 uA, model / transistors (%) | 11.48 / 13.04 | 12.30 / 13.61 | 12.84 / 13.84 |
+| duty at +1.6 uA, model / transistors (%) | 87.35 / 89.64 | 85.59 / 87.32 | 84.20 / 85.70 |
+| gain, model / transistors (%/uA) | 23.71 / 23.94 | 22.90 / 23.03 | 22.30 / 22.45 |
+| h2, h3, h5 of the model (%) | 0.108, 0.023, 0.011 | 0.099, 0.019, 0.026 | 0.162, 0.008, 0.071 |
+| h2, h3, h5 of the tone bench (%) | | 0.170, 0.012, 0.033 | |
 
-At tt the model's THD (0.58%) is 0.21 pp below the tone bench's (0.80%), within the 0.3 pp that the model is held to, and each of its harmonics is 0.03 to 0.06 pp below the transistors'. The transistors' duty at ±1.6 uA comes from the model bench's preset-start run, which steps the input, so it differs slightly from the steps bench's. The dynamic range is an estimate from .noise at frozen operating points, because ngspice has no periodic noise analysis. Its largest terms are the wideband noise that the top reversal and the output crossing sample (design note on the noise estimate). The model bench took 180, 196 and 193 s at ss_cold, tt and ff_hot in that run, on one thread each with the other runs beside it.
+The model's gain is within 1% of the transistors' at every corner, but its zero-input duty lies 1.1 to 2.1 points below theirs, so model_gain holds the gain and duty_zero holds the transistors. The transistors' duty at ±1.6 uA comes from the model bench's preset-start run, which steps the input, so it differs slightly from the steps bench's. dr_db is the dynamic range from the spectrum of the model's pulse train, which carries the noise that scripts/noise.py estimates from .noise at frozen operating points (ngspice has no periodic noise analysis); dr_analytic_db, the estimate's own figure, gives 51.7, 50.3 and 50.2 dB. The top reversal and the two output crossings carry most of it, and the shot floor of the compared currents alone gives 63.6, 62.3 and 62.7 dB (noise budget by events). The model bench took about 6 minutes a corner in that run.
 
 The project's own rows hold the block benches and the whole modulator to the budgets of the plan.
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
+| full_scale_peaks | 0 periods | 10 | 0 | 0 | full_scale | not met at ss_cold, in signoff/pending |
 | compressor_headroom | at least 0 mV | 56.6 | 68.1 | 81.2 | compander | met |
 | expander_headroom | at least 0 mV | 54.6 | 75.3 | 97.9 | compander | met |
 | bow | -2 to 2% | 1.24 | 0.84 | 0.43 | compander | met |
-| reversal_top | at most 200 ns | 118.9 | 113.5 | 99.7 | integrator | met |
-| ramp_bow_up | -2 to 2% | 0.95 | -0.71 | -1.64 | integrator | met |
-| ramp_bow_down | -2 to 2% | 0.23 | 1.10 | 1.21 | integrator | met |
-| window_delay_high | at most 200 ns | 104.6 | 99.4 | 101.0 | window | met |
-| window_delay_low | at most 200 ns | 99.9 | 105.0 | 111.1 | window | met |
+| reversal_top | at most 200 ns | 113.6 | 103.4 | 93.0 | integrator | met |
+| ramp_bow_up | -2 to 2% | 1.97 | 1.41 | 0.57 | integrator | met |
+| ramp_bow_down | -2 to 2% | 0.09 | 0.84 | 1.36 | integrator | met |
+| window_delay_high | at most 200 ns | 91.4 | 84.6 | 84.9 | window | met |
+| window_delay_low | at most 200 ns | 111.0 | 112.8 | 116.6 | window | met |
 | latch_power_up | 1 | 1 | 1 | 1 | window | met |
-| power_up_hold | at most 0.1 V | 0.053 | 0.038 | 0.052 | startup | met |
-| output_skew | at most 25 ns | 10.4 | 6.2 | 16.8 | output_comparator | met |
+| power_up_hold | at most 0.1 V | 0.053 | 0.038 | 0.051 | startup | met |
+| output_skew | at most 25 ns | 9.0 | 3.3 | 19.6 | output_comparator | met |
 | amplifier_offset | -6 to 6 nA | -0.48 | 0.67 | 3.09 | amplifier | met |
-| carrier_margin | 77.3 to 121.2 kHz | 79.4 | 96.5 | 110.8 | zero | met |
-| supply_current_corners | at most 40 uA | 31.2 | 32.7 | 34.3 | zero | met |
-| supply_current_target | at most 34 uA | | 32.7 | | zero | met |
-| supply_current_mismatch | every sample at most 40 uA | | 30.3 to 34.7 | | zero, 30 samples | met |
-| duty_mismatch_margin | sigma at most 0.85 pp | | 0.733 | | zero, 30 samples | met |
-| carrier_mismatch | sigma/mean at most 0.03 | | 0.027 | | zero, 30 samples | met |
-| tone_thd_target | at most 1% | | 0.80 | | tone | met |
+| carrier_margin | 77.3 to 121.2 kHz | 81.4 | 93.0 | 99.4 | zero | met |
+| supply_current_corners | at most 40 uA | 32.0 | 33.5 | 34.9 | zero | met |
+| supply_current_target | at most 34 uA |  | 33.5 |  | zero | met |
+| supply_current_mismatch | every sample at most 40 uA |  | 31.3 to 35.6 |  | zero, 30 samples | met |
+| duty_mismatch_margin | sigma at most 0.85 pp |  | 0.751 |  | zero, 30 samples | met |
+| carrier_mismatch | sigma/mean at most 0.03 |  | 0.0260 |  | zero, 30 samples | met |
+| tone_thd_target | at most 1% |  | 0.48 |  | tone | met |
 
-power_up_hold is the highest level of pdm from the start of the supply ramp to the first rising slope edge: the output comparator holds pdm low from power-up until itri_out first wins. The crossings of the ranges and the split of the supply current and of the duty under mismatch by block were run on the same revision, and the documents Crossings of the ranges and Mismatch and supply current in doc/ keep them.
+full_scale_peaks counts the carrier periods without a whole pulse and gap at static inputs of -2.0 and +2.0 uA, the peaks of the 4 uApp full scale. At ss_cold +2.0 uA leaves no gap in 10 of 20 periods; -2.0 uA keeps a 3.9% pulse there, and at tt and ff_hot both peaks keep a pulse and a gap (design note on the pulses lost at the full-scale peaks). power_up_hold is the highest level of pdm from the start of the supply ramp to the first rising slope edge: the output comparator holds pdm low from power-up until itri_out first wins. The crossings of the ranges (`make crossings`) and the split of the supply current and of the duty under mismatch by block were not run on this revision; the documents Crossings of the ranges and Mismatch and supply current in doc/ keep them for an earlier revision, each naming its run.
 
 ## Curves
 

@@ -107,8 +107,8 @@ Integrator core extracted, other blocks schematic, `signoff sim signoff/pdm.toml
 | window_delay_low (ns) | at most 200 | 98.5 | 101.7 | 105.3 |
 | thd_pct, model (%) | thd_low at most 1 | | 1.05 | |
 
-The ramp rows were met at every corner, but the model's THD at tt rose to 1.05% (1.03% by the exact spectrum), with h2 at 0.36 points of duty, so thd_low was missed. The duty against the level of the closed-loop triangle at tt showed why: its steps per 0.2 uA grew by about 8% within 0.4 to 0.9 uA of the top and fell by about 10% near the bottom, an even-order bend outside the levels (1.425 to 3.325 uA) at which the ramp bows are measured. This design was not kept alone. With the filter on the vref follower's reference added (note "Filter on the vref follower's reference"), the model bench gave 0.33, 0.39 and 0.62% at ss_cold, tt and ff_hot, and the rising ramp's bow rose to 2.04 to 2.17%, past its row; with the wider span of the thresholds as well (note "Pulses lost at the full-scale peaks") every row is met (signoff run recorded in the note "Top decision's noise bandwidth").
+The ramp rows were met at every corner, but the model's THD at tt rose to 1.05% (1.03% by the exact spectrum), with h2 at 0.36 points of duty, so thd_low was missed. The duty against the level of the closed-loop triangle at tt showed why: its steps per 0.2 uA grew by about 8% within 0.4 to 0.9 uA of the top and fell by about 10% near the bottom, an even-order bend outside the levels (1.425 to 3.325 uA) at which the ramp bows are measured. This design was not kept alone. With the filter on the vref follower's reference added (note "Filter on the vref follower's reference"), the model bench gave 0.33, 0.39 and 0.62% at ss_cold, tt and ff_hot, and the rising ramp's bow rose to 2.04 to 2.17%, past its row; with the wider span of the thresholds as well (note "Pulses lost at the full-scale peaks") every row is met except full_scale_peaks at ss_cold (signoff run of this revision, README, Results).
 
 ## Open
 
-carrier_mismatch and duty_mismatch_margin stand close to their limits (signoff run recorded in the note "Top decision's noise bandwidth"). The sink's cascode still needs vtri well above 0.2 V for its ratio to hold without the amplifier, so a lasting fix of the sink at ff_hot needs more headroom under vtri.
+ramp_bow_up stands at 1.97% at ss_cold against its 2% row (signoff run of this revision). The sink's cascode still needs vtri well above 0.2 V for its ratio to hold without the amplifier, so a lasting fix of the sink at ff_hot needs more headroom under vtri.

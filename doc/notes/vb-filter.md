@@ -52,7 +52,7 @@ signoff sim signoff/pdm.toml model --corner ff_hot --samples 0 --out build/h5/m_
 | thd_pct (%) | 0.33 | 0.39 | 0.62 |
 | thd_exact_pct (%) | 0.31 | 0.38 | 0.60 |
 
-In the whole run the model bench at ff_hot stopped in the noise estimate: the dc solution of a capacitor point met a singular matrix in gmin stepping, which scripts/noise.py counts as an error. The noise decks now start vbf near vb (a nodeset), and ff_hot comes from the second command above with that change. The same run found ramp_bow_up at 2.04 to 2.17% at the three corners, past its 2% row: the filter took away the steps of pbias that had reached vref through xmvb, and they had been offsetting part of the integrator's rising-ramp bow. The wider span of the thresholds (note "Pulses lost at the full-scale peaks") brought it back inside the row (signoff run of the next note).
+In the whole run the model bench at ff_hot stopped in the noise estimate: the dc solution of a capacitor point met a singular matrix in gmin stepping, which scripts/noise.py counts as an error. The noise decks now start vbf near vb (a nodeset), and ff_hot comes from the second command above with that change. The same run found ramp_bow_up at 2.04 to 2.17% at the three corners, past its 2% row: the filter took away the steps of pbias that had reached vref through xmvb, and they had been offsetting part of the integrator's rising-ramp bow. The wider span of the thresholds (note "Pulses lost at the full-scale peaks") brought it back inside the row: 1.97, 1.41 and 0.57% at ss_cold, tt and ff_hot in the signoff run of this revision (README, Results). With the wider span, the faster output comparison and iconst at four times a unit's area, the model bench of that run gives dr_db 51.5, 50.2 and 50.4 dB and dr_analytic_db 51.7, 50.3 and 50.2 dB at ss_cold, tt and ff_hot; the faster output comparison widens the crossings' noise bandwidth, which costs about 1 dB at tt against the figures above.
 
 ## Filter on iin_copy
 
