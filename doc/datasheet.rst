@@ -150,7 +150,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - THD of a 1 kHz tone at 3.2 uApp, whole modulator on transistors
      - at most 3
      - 
-     - 0.80
+     - 0.48
      - 
      - %
      - tone
@@ -158,54 +158,54 @@ integrator core in those runs is the extracted one, as the view column says.
    * - thd
      - THD of a 1 kHz tone at 3.2 uApp (80% of the 4 uApp full scale), model
      - at most 3
-     - 0.58
-     - 0.58
-     - 1.13
+     - 0.30
+     - 0.31
+     - 0.50
      - %
      - model
      - model
    * - model_gain
      - Duty-versus-input gain of the model against the transistors, magnitude of the difference
      - at most 10
-     - 2.10
-     - 2.37
-     - 3.36
+     - 0.57
+     - 0.57
+     - 0.95
      - %
      - model
      - model
    * - thd_low
      - THD of a 1 kHz tone at 3.2 uApp below 1%, model
      - at most 1 (stretch)
-     - 0.58
-     - 0.58
-     - 1.13
+     - 0.30
+     - 0.31
+     - 0.50
      - %
      - model
      - model
    * - dynamic_range
      - Dynamic range from 100 Hz to 8 kHz against a full-scale sine, model, noise estimated from .noise
      - at least 70 (stretch)
-     - 46.7
-     - 46.7
-     - 46.7
+     - 50.2
+     - 50.2
+     - 51.5
      - dB
      - model
      - model
    * - step_negative
      - Duty cycle for a static input of -1.6 uA, transistors
      - at most 15
-     - 10.83
-     - 11.25
-     - 11.25
+     - 13.53
+     - 13.86
+     - 13.90
      - %
      - steps
      - schematic blocks, extracted core
    * - step_positive
      - Duty cycle for a static input of +1.6 uA, transistors
      - at least 85
-     - 87.01
-     - 88.98
-     - 91.65
+     - 85.68
+     - 87.31
+     - 89.61
      - %
      - steps
      - schematic blocks, extracted core
@@ -221,27 +221,27 @@ integrator core in those runs is the extracted one, as the view column says.
    * - startup
      - Time to two whole carrier periods, the later of a cold start after a 10 us supply ramp and a start from vtri at vdd, transistors
      - at most 100
-     - 26.0
-     - 32.3
-     - 41.1
+     - 27.4
+     - 32.7
+     - 40.2
      - us
      - startup
      - schematic blocks, extracted core
    * - carrier
      - Carrier frequency at zero input, transistors, integrator extracted once drawn
      - 75 to 125
-     - 79.4
-     - 96.5
-     - 110.8
+     - 81.4
+     - 93.0
+     - 99.4
      - kHz
      - zero
      - schematic blocks, extracted core
    * - duty_zero
      - Duty cycle at zero input, no trim, transistors
      - 48 to 52
-     - 48.55
-     - 49.92
-     - 51.13
+     - 49.29
+     - 50.28
+     - 51.32
      - %
      - zero
      - schematic blocks, extracted core
@@ -249,7 +249,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - Duty-cycle 2-sigma under mismatch below 2 pp (sigma below 1 pp), untrimmed, typical, transistors
      - at most 1 (sigma)
      - 
-     - 0.733
+     - 0.751
      - 
      - pp
      - zero
@@ -258,7 +258,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - Supply current of the whole modulator with bench bias and PTAT currents, transistors
      - at most 40
      - 
-     - 32.7
+     - 33.5
      - 
      - uA
      - zero
@@ -275,12 +275,21 @@ integrator core in those runs is the extracted one, as the view column says.
    * - follower_margin
      - Least phase margin of the flipped voltage follower loops over their ranges, transistors
      - at least 45
-     - 57.0
-     - 57.3
-     - 60.7
+     - 55.4
+     - 55.4
+     - 59.5
      - deg
      - follower_loop
      - schematic
+   * - full_scale_peaks
+     - Carrier periods without a whole pulse and gap at static inputs of -2.0 and +2.0 uA, the full-scale sine's peaks, transistors
+     - at most 0
+     - 0
+     - 0
+     - 10
+     - periods
+     - full_scale
+     - schematic blocks, extracted core
    * - compressor_headroom
      - Compressor drain-source voltage less 4 UT and 50 mV at the top of the window, so the log law holds hot
      - at least 0
@@ -311,27 +320,27 @@ integrator core in those runs is the extracted one, as the view column says.
    * - reversal_top
      - Time for the ramp to reverse at the top of the window, part of the window delay budget
      - at most 200
-     - 99.7
-     - 113.5
-     - 118.9
+     - 93.0
+     - 103.4
+     - 113.6
      - ns
      - integrator
      - schematic blocks, extracted core
    * - window_delay_high
      - Delay from Itri crossing Ithmax to the slope reversing
      - at most 200
-     - 99.4
-     - 99.4
-     - 104.6
+     - 84.6
+     - 84.6
+     - 91.4
      - ns
      - window
      - schematic
    * - window_delay_low
      - Delay from Itri crossing Ithmin to the slope reversing
      - at most 200
-     - 99.9
-     - 105.0
-     - 111.1
+     - 111.0
+     - 112.8
+     - 116.6
      - ns
      - window
      - schematic
@@ -356,9 +365,9 @@ integrator core in those runs is the extracted one, as the view column says.
    * - output_skew
      - Largest difference of td_fall and td_rise over inputs of -1.6 to +1.6 uA
      - at most 25
-     - 6.2
-     - 6.2
-     - 16.8
+     - 3.3
+     - 3.3
+     - 19.6
      - ns
      - output_comparator
      - schematic
@@ -366,7 +375,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - Zero-input duty sigma under mismatch at tt, with room below the specification's 1 pp for the extracted core
      - at most 0.85 (sigma)
      - 
-     - 0.733
+     - 0.751
      - 
      - pp
      - zero
@@ -375,7 +384,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - Carrier sigma under mismatch at tt as a share of its mean, so that the corner spread and one sigma stay inside 75 to 125 kHz
      - at most 0.03 (sigma/mean)
      - 
-     - 0.027
+     - 0.026
      - 
      - ratio
      - zero
@@ -383,18 +392,18 @@ integrator core in those runs is the extracted one, as the view column says.
    * - supply_current_mismatch
      - Supply current of every mismatch sample at tt below the specification's 40 uA
      - at most 40 (every sample)
-     - 30.3
+     - 31.3
      - 
-     - 34.7
+     - 35.6
      - uA
      - zero
      - schematic blocks, extracted core
    * - supply_current_corners
      - Supply current with the bench currents at every corner, not only at 1.2 V and 27 C
      - at most 40
-     - 31.2
-     - 32.7
-     - 34.3
+     - 32.0
+     - 33.5
+     - 34.9
      - uA
      - zero
      - schematic blocks, extracted core
@@ -402,7 +411,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - Supply current at tt within the design target, 6 uA below the specification's limit
      - at most 34
      - 
-     - 32.7
+     - 33.5
      - 
      - uA
      - zero
@@ -410,27 +419,27 @@ integrator core in those runs is the extracted one, as the view column says.
    * - carrier_margin
      - Carrier at least 3% inside the specification's 75 to 125 kHz at every corner
      - 77.3 to 121.2
-     - 79.4
-     - 96.5
-     - 110.8
+     - 81.4
+     - 93.0
+     - 99.4
      - kHz
      - zero
      - schematic blocks, extracted core
    * - ramp_bow_up
      - Bow of the rising ramp of the triangle in the closed loop, compander and integrator together
      - -2 to 2
-     - -1.64
-     - -0.71
-     - 0.95
+     - 0.57
+     - 1.41
+     - 1.97
      - %
      - integrator
      - schematic blocks, extracted core
    * - ramp_bow_down
      - Bow of the falling ramp of the triangle in the closed loop
      - -2 to 2
-     - 0.23
-     - 1.10
-     - 1.21
+     - 0.09
+     - 0.84
+     - 1.36
      - %
      - integrator
      - schematic blocks, extracted core
@@ -438,7 +447,7 @@ integrator core in those runs is the extracted one, as the view column says.
      - THD of the 1 kHz, 3.2 uApp tone on transistors within 1%, the design target below the specification's 3%
      - at most 1
      - 
-     - 0.80
+     - 0.48
      - 
      - %
      - tone
@@ -455,9 +464,9 @@ integrator core in those runs is the extracted one, as the view column says.
    * - carrier
      - Carrier frequency at zero input, integrator core extracted, other blocks schematic
      - 75 to 125
-     - 79.4
-     - 96.5
-     - 110.8
+     - 81.4
+     - 93.0
+     - 99.4
      - kHz
      - zero
      - extracted core, analog configuration
@@ -489,79 +498,79 @@ the model's duty at the same corner (``make model_sweeps``).
      - iin, tt (V)
      - iin, ff_hot (V)
    * - -2.0
-     - 0.00
-     - 0.00
-     - 0.00
+     - 3.90
+     - 4.60
+     - 4.71
      - 0.381
      - 0.337
      - 0.289
    * - -1.6
-     - 11.04
-     - 11.25
-     - 10.83
+     - 13.53
+     - 13.86
+     - 13.90
      - 0.382
      - 0.338
      - 0.291
    * - -1.2
-     - 21.24
-     - 20.97
-     - 20.15
+     - 22.90
+     - 22.90
+     - 22.55
      - 0.382
      - 0.339
      - 0.292
    * - -0.8
-     - 31.44
-     - 30.82
-     - 29.65
+     - 32.35
+     - 31.99
+     - 31.48
      - 0.383
      - 0.340
      - 0.293
    * - -0.4
-     - 41.36
-     - 40.47
-     - 39.19
+     - 41.82
+     - 41.13
+     - 40.37
      - 0.384
      - 0.340
      - 0.294
    * - +0.0
-     - 51.13
-     - 49.92
-     - 48.55
+     - 51.32
+     - 50.28
+     - 49.29
      - 0.384
      - 0.341
      - 0.295
    * - +0.4
-     - 60.91
-     - 59.37
-     - 57.87
+     - 60.85
+     - 59.47
+     - 58.27
      - 0.384
      - 0.341
      - 0.296
    * - +0.8
-     - 70.91
-     - 69.06
-     - 67.44
+     - 70.44
+     - 68.75
+     - 67.38
      - 0.385
      - 0.342
      - 0.297
    * - +1.2
-     - 81.58
-     - 79.32
-     - 77.46
+     - 80.08
+     - 78.13
+     - 76.63
      - 0.385
      - 0.342
      - 0.298
    * - +1.6
-     - 91.65
-     - 88.98
-     - 87.01
+     - 89.61
+     - 87.31
+     - 85.68
      - 0.385
      - 0.342
-     - 0.300
+     - 0.299
    * - +2.0
      - 100.00
-     - 100.00
-     - 96.42
+     - 96.86
+     - 94.83
      - 0.386
      - 0.343
      - 0.301
@@ -577,8 +586,8 @@ is 7.3% wider than the 1 to 9 units of the first revision for this (design note
 on the pulses lost at the full-scale peaks). The model gives 97.3, 94.9 and
 93.0% at +2.0 uA, and at ss_cold it holds pdm low at -2.0 uA from power-up,
 because its output waits for itri_out to exceed the input copy once, as the
-transistors' power-up hold does. The summing node moves by a few millivolts
-over the input range (table).
+transistors' power-up hold does. The summing node moves by 5 to 12 mV over
+the input range (table).
 
 The distortion of a 1 kHz tone comes from the model over ten tone periods,
 by the per-period fit of the duty (``make model_sweeps``). The 3.2 uApp points
@@ -608,37 +617,37 @@ near -50 dB.
      - THD (h2, h3, h5), tt (%)
      - THD (h2, h3, h5), ff_hot (%)
    * - 0.2
-     - 0.008 (0.000, 0.000, 0.000)
-     - 0.011 (0.000, 0.000, 0.000)
-     - 0.074 (0.001, 0.000, 0.000)
+     - 0.031 (0.001, 0.000, 0.000)
+     - 0.027 (0.001, 0.000, 0.000)
+     - 0.131 (0.003, 0.000, 0.000)
    * - 0.4
-     - 0.013 (0.000, 0.001, 0.000)
-     - 0.031 (0.001, 0.001, 0.000)
-     - 0.045 (0.002, 0.000, 0.000)
+     - 0.066 (0.003, 0.000, 0.000)
+     - 0.061 (0.003, 0.000, 0.000)
+     - 0.147 (0.006, 0.000, 0.000)
    * - 0.8
-     - 0.048 (0.001, 0.005, 0.000)
-     - 0.081 (0.005, 0.006, 0.000)
-     - 0.074 (0.002, 0.006, 0.000)
+     - 0.127 (0.012, 0.001, 0.000)
+     - 0.112 (0.010, 0.002, 0.000)
+     - 0.186 (0.016, 0.002, 0.000)
    * - 1.6
-     - 0.208 (0.001, 0.040, 0.001)
-     - 0.281 (0.004, 0.052, 0.001)
-     - 0.286 (0.004, 0.051, 0.000)
+     - 0.224 (0.042, 0.007, 0.001)
+     - 0.217 (0.037, 0.014, 0.001)
+     - 0.309 (0.053, 0.016, 0.001)
    * - 2.4
-     - 0.662 (0.072, 0.178, 0.012)
-     - 0.632 (0.072, 0.161, 0.012)
-     - 0.651 (0.128, 0.113, 0.030)
+     - 0.298 (0.082, 0.020, 0.002)
+     - 0.384 (0.101, 0.031, 0.004)
+     - 0.458 (0.101, 0.069, 0.002)
    * - 3.2
-     - 1.133 (0.181, 0.290, 0.157), 0 lost and 1 extra pulses, not a valid per-period figure
-     - 0.582 (0.127, 0.131, 0.111)
-     - 0.690 (0.227, 0.042, 0.096)
+     - 0.300 (0.108, 0.023, 0.011)
+     - 0.313 (0.099, 0.019, 0.026)
+     - 0.497 (0.162, 0.008, 0.071)
    * - 3.6
-     - 0.529 (0.046, 0.112, 0.167)
-     - 0.512 (0.046, 0.003, 0.181)
-     - 0.777 (0.258, 0.099, 0.155)
+     - 0.424 (0.160, 0.044, 0.058)
+     - 0.530 (0.167, 0.089, 0.092)
+     - 0.916 (0.296, 0.154, 0.131)
    * - 4
-     - 23.689 (2.974, 2.925, 4.049), 90 lost and 0 extra pulses, not a valid per-period figure
-     - 0.486 (0.098, 0.048, 0.053)
-     - 0.759 (0.277, 0.138, 0.077), 0 lost and 13 extra pulses, not a valid per-period figure
+     - 0.660 (0.277, 0.045, 0.062), 10 lost and 0 extra pulses, not a valid per-period figure
+     - 0.823 (0.312, 0.157, 0.062)
+     - 1.186 (0.425, 0.266, 0.104)
 
 .. end generated
 
@@ -665,9 +674,12 @@ The carrier is set by itun, the capacitor and the thresholds' span, and the
 zero-input duty by the match of the quiescent bias with the middle of the
 triangle. Both were run on the zero bench over the supply at each corner's
 process and temperature (``make supply``) and over temperature at each
-corner's process and supply (``make temperature``). itun is PTAT, so the
-carrier moves by at most 1.7% from 0 to 70 C at any corner, while it rises
-by 10 to 14% from 1.0 to 1.32 V.
+corner's process and supply (``make temperature``). itun is PTAT, but the
+carrier falls by 8.5 to 8.9% from 0 to 70 C at every corner's process and
+supply in this revision (the revision before moved by at most 1.7%), and at
+the slow process and 1.0 V it reaches 74.5 kHz at 70 C, below the
+specification's 75 kHz (Known limits). It rises by 10 to 15% from 1.0 to
+1.32 V.
 
 .. image:: plots/supply.png
 
@@ -689,55 +701,55 @@ by 10 to 14% from 1.0 to 1.32 V.
      - current (uA), tt
      - current (uA), ff_hot
    * - 1 V
-     - 79.4
-     - 89.7
-     - 100.9
-     - 51.13
-     - 50.27
-     - 48.92
-     - 31.2
+     - 81.4
+     - 86.1
+     - 90.1
+     - 51.32
+     - 50.36
+     - 49.15
      - 32.0
-     - 33.1
-   * - 1.08 V
-     - 83.1
-     - 92.6
-     - 103.9
-     - 50.91
-     - 50.11
-     - 48.90
-     - 31.5
-     - 32.3
-     - 33.4
-   * - 1.16 V
-     - 85.9
-     - 95.2
-     - 106.4
-     - 50.75
-     - 49.98
-     - 48.78
-     - 31.8
-     - 32.6
-     - 33.7
-   * - 1.24 V
-     - 88.4
-     - 97.6
-     - 108.7
-     - 50.62
-     - 49.86
-     - 48.66
-     - 32.1
      - 32.8
-     - 34.0
-   * - 1.32 V
-     - 90.7
-     - 99.9
-     - 110.8
-     - 50.50
-     - 49.74
-     - 48.55
+     - 33.7
+   * - 1.08 V
+     - 85.1
+     - 89.1
+     - 92.8
+     - 51.21
+     - 50.32
+     - 49.26
      - 32.3
      - 33.1
+     - 34.0
+   * - 1.16 V
+     - 88.1
+     - 91.7
+     - 95.2
+     - 51.19
+     - 50.29
+     - 49.27
+     - 32.6
+     - 33.3
      - 34.3
+   * - 1.24 V
+     - 90.9
+     - 94.3
+     - 97.4
+     - 51.17
+     - 50.27
+     - 49.27
+     - 32.9
+     - 33.6
+     - 34.6
+   * - 1.32 V
+     - 93.4
+     - 96.6
+     - 99.4
+     - 51.16
+     - 50.26
+     - 49.29
+     - 33.2
+     - 33.9
+     - 34.9
 
 .. end generated
 
@@ -761,55 +773,55 @@ by 10 to 14% from 1.0 to 1.32 V.
      - current (uA), tt
      - current (uA), ff_hot
    * - 0 C
-     - 79.4
-     - 96.8
-     - 112.7
-     - 51.13
-     - 50.06
-     - 49.21
-     - 31.2
-     - 32.3
-     - 33.2
-   * - 17.5 C
-     - 79.4
-     - 96.6
-     - 112.3
-     - 51.05
-     - 49.97
-     - 49.10
-     - 31.4
-     - 32.6
-     - 33.5
-   * - 35 C
-     - 79.3
-     - 96.3
-     - 111.9
-     - 50.96
-     - 49.87
-     - 48.96
-     - 31.7
-     - 32.8
-     - 33.7
-   * - 52.5 C
-     - 79.1
-     - 96.1
-     - 111.4
-     - 50.83
-     - 49.76
-     - 48.77
-     - 31.9
+     - 81.4
+     - 96.2
+     - 109.1
+     - 51.32
+     - 50.48
+     - 49.81
+     - 32.0
      - 33.1
-     - 34.0
-   * - 70 C
-     - 78.6
-     - 95.9
-     - 110.8
-     - 50.46
-     - 49.61
-     - 48.55
+     - 33.9
+   * - 17.5 C
+     - 79.8
+     - 94.1
+     - 106.8
+     - 51.23
+     - 50.35
+     - 49.66
      - 32.2
      - 33.3
-     - 34.3
+     - 34.2
+   * - 35 C
+     - 78.2
+     - 92.1
+     - 104.4
+     - 51.13
+     - 50.22
+     - 49.53
+     - 32.5
+     - 33.6
+     - 34.4
+   * - 52.5 C
+     - 76.5
+     - 90.1
+     - 101.9
+     - 50.98
+     - 50.10
+     - 49.42
+     - 32.8
+     - 33.9
+     - 34.7
+   * - 70 C
+     - 74.5
+     - 88.0
+     - 99.4
+     - 50.59
+     - 49.98
+     - 49.29
+     - 33.0
+     - 34.1
+     - 34.9
 
 .. end generated
 
@@ -845,35 +857,35 @@ bias``). The nominal rows are the zero bench of the signoff run.
      - current (uA), tt
      - current (uA), ff_hot
    * - -10%
-     - 80.1
-     - 97.0
-     - 111.4
-     - 51.22
-     - 49.98
-     - 48.53
-     - 28.5
-     - 29.9
-     - 31.5
+     - 82.0
+     - 93.6
+     - 100.2
+     - 51.40
+     - 50.34
+     - 49.25
+     - 29.3
+     - 30.8
+     - 32.1
    * - nominal
-     - 79.4
-     - 96.5
-     - 110.8
-     - 51.13
-     - 49.92
-     - 48.55
-     - 31.2
-     - 32.7
-     - 34.3
+     - 81.4
+     - 93.0
+     - 99.4
+     - 51.32
+     - 50.28
+     - 49.29
+     - 32.0
+     - 33.5
+     - 34.9
    * - +10%
-     - 78.7
-     - 96.0
-     - 110.2
-     - 51.04
-     - 49.86
-     - 48.56
-     - 33.9
-     - 35.5
-     - 37.1
+     - 80.8
+     - 92.5
+     - 98.8
+     - 51.25
+     - 50.21
+     - 49.25
+     - 34.7
+     - 36.2
+     - 37.6
 
 .. end generated
 
@@ -895,55 +907,55 @@ bias``). The nominal rows are the zero bench of the signoff run.
      - current (uA), tt
      - current (uA), ff_hot
    * - -10%
-     - 72.7
-     - 88.1
-     - 101.3
-     - 51.21
-     - 50.04
-     - 48.72
-     - 30.8
-     - 32.3
-     - 33.8
-   * - -5%
-     - 76.1
-     - 92.3
-     - 106.1
-     - 51.16
-     - 49.98
-     - 48.63
-     - 31.0
-     - 32.5
-     - 34.0
-   * - nominal
-     - 79.4
-     - 96.5
-     - 110.8
-     - 51.13
-     - 49.92
-     - 48.55
-     - 31.2
-     - 32.7
-     - 34.3
-   * - +5%
-     - 82.7
-     - 100.6
-     - 115.5
-     - 51.10
-     - 49.87
-     - 48.46
-     - 31.3
-     - 32.9
-     - 34.5
-   * - +10%
-     - 85.8
-     - 104.6
-     - 120.1
-     - 51.09
-     - 49.81
-     - 48.37
+     - 74.1
+     - 84.4
+     - 90.1
+     - 51.35
+     - 50.31
+     - 49.31
      - 31.5
-     - 33.1
-     - 34.7
+     - 32.9
+     - 34.3
+   * - -5%
+     - 77.8
+     - 88.7
+     - 94.8
+     - 51.33
+     - 50.30
+     - 49.30
+     - 31.8
+     - 33.2
+     - 34.6
+   * - nominal
+     - 81.4
+     - 93.0
+     - 99.4
+     - 51.32
+     - 50.28
+     - 49.29
+     - 32.0
+     - 33.5
+     - 34.9
+   * - +5%
+     - 85.0
+     - 97.3
+     - 104.0
+     - 51.30
+     - 50.26
+     - 49.26
+     - 32.2
+     - 33.8
+     - 35.2
+   * - +10%
+     - 88.4
+     - 101.5
+     - 108.6
+     - 51.29
+     - 50.23
+     - 49.21
+     - 32.4
+     - 34.0
+     - 35.5
 
 .. end generated
 
@@ -957,15 +969,16 @@ bias``). The nominal rows are the zero bench of the signoff run.
    * - case
      - itun change
    * - lowest itun, the carrier at 75 kHz
-     - -6.6%
+     - -8.8%
    * - highest itun, the carrier at 125 kHz
      - beyond +10.0%, the end of the sweep
    * - largest error either way
-     - 6.6%
+     - 8.8%
 
 .. end generated
 
-The lower edge, which ss_cold sets, was run as well:
+The run at itun x 0.935, the lower edge of the revision before the thresholds'
+span was widened, was run as well; it now lies inside the range:
 
 .. generated itun_edge
 
@@ -985,23 +998,24 @@ The lower edge, which ss_cold sets, was run as well:
      - current (uA), tt
      - current (uA), ff_hot
    * - 0.935
-     - 75.1
-     - 91.1
-     - 104.7
-     - 51.18
-     - 49.99
-     - 48.66
-     - 30.9
-     - 32.4
-     - 33.9
+     - 76.7
+     - 87.5
+     - 93.4
+     - 51.34
+     - 50.30
+     - 49.31
+     - 31.7
+     - 33.1
+     - 34.5
 
 .. end generated
 
-An itun error of 6.5% either way therefore keeps the carrier inside 75 to
-125 kHz at every corner. An itun error beyond about 3% uses the room that
+An itun error of 8.8% either way therefore keeps the carrier inside 75 to
+125 kHz at every corner; the operating conditions keep the 6.5% of the
+revision before. An itun error beyond about 3% uses the room that
 the project's carrier_margin row (77.3 to 121.2 kHz) keeps for one sigma of
 mismatch. An iref error of 10% moves the carrier by at most 1%, the duty by
-less than 0.1 pp, and the supply current by 2.8 uA at tt.
+less than 0.1 pp, and the supply current by 2.7 uA at tt.
 
 Input
 -----
@@ -1052,30 +1066,30 @@ source (1 TOhm).
      - -0.08
      - -0.07
    * - 30 MOhm
-     - -0.31
-     - -0.27
-     - -0.23
+     - -0.30
+     - -0.26
+     - -0.22
    * - 20 MOhm
-     - -0.47
-     - -0.40
-     - -0.34
+     - -0.46
+     - -0.39
+     - -0.33
    * - 15 MOhm
-     - -0.62
-     - -0.53
-     - -0.45
+     - -0.61
+     - -0.52
+     - -0.44
    * - 10 MOhm
-     - -0.93
-     - -0.80
-     - -0.68
+     - -0.91
+     - -0.78
+     - -0.66
    * - 3 MOhm
-     - -3.12
-     - -2.67
-     - -2.28
+     - -3.04
+     - -2.60
+     - -2.19
 
 .. end generated
 
-The move is proportional to 1/R, and 0.5 pp is reached at 18.7 MOhm at
-ss_cold, 16 MOhm at tt and 13.6 MOhm at ff_hot. The least source impedance
+The move is proportional to 1/R, and 0.5 pp is reached at about 18.4 MOhm at
+ss_cold, 15.6 MOhm at tt and 13.2 MOhm at ff_hot (from the 20 MOhm points). The least source impedance
 is therefore 20 MOhm, at which the zero bench and the steps bench were run
 again.
 
@@ -1091,13 +1105,13 @@ again.
      - tt
      - ff_hot
    * - duty at -1.6 uA (%), at most 15
-     - 10.66
-     - 10.93
-     - 10.57
+     - 13.17
+     - 13.56
+     - 13.65
    * - duty at +1.6 uA (%), at least 85
-     - 91.30
-     - 88.69
-     - 86.74
+     - 89.25
+     - 87.00
+     - 85.41
    * - periods without a pulse, 0
      - 0
      - 0
@@ -1125,24 +1139,24 @@ first carrier period.
      - tt
      - ff_hot
    * - supply at the first rising slope edge (V)
-     - 0.606
-     - 0.691
-     - 0.808
+     - 0.672
+     - 0.776
+     - 0.897
    * - highest pdm before the first rising slope edge (V)
      - 0.053
      - 0.038
-     - 0.052
+     - 0.051
    * - two whole carrier periods after the end of the ramp (us)
-     - 36.3
-     - 27.4
-     - 21.0
+     - 35.4
+     - 27.9
+     - 22.7
 
 .. end generated
 
 With the supply, iref and itun rising together over 1 ms (``make
-startup_slow``), the latch sets at 0.23 to 0.34 V of supply, but the first
-rising ramp does not reach the top of the window until the supply is at 0.60
-to 0.82 V. Itri and vtri were not probed in this run, so which block holds the
+startup_slow``), the latch sets at 0.28 to 0.39 V of supply, but the first
+rising ramp does not reach the top of the window until the supply is at 0.59
+to 0.80 V. Itri and vtri were not probed in this run, so which block holds the
 ramp back at low supply is not known. Meanwhile the output hold has released,
 and pdm follows the comparison of the slow first ramp with the input copy, so
 it stays high for long stretches before the first carrier period. The carrier
@@ -1160,53 +1174,53 @@ then settles at its normal frequency and duty.
      - tt
      - ff_hot
    * - first rising slope edge (us)
-     - 343.9
-     - 243.7
-     - 176.5
+     - 394.1
+     - 249.1
+     - 213.9
    * - supply there (V)
-     - 0.344
-     - 0.292
-     - 0.233
+     - 0.394
+     - 0.299
+     - 0.282
    * - highest pdm before it (V)
      - 0.033
-     - 0.052
-     - 0.228
+     - 0.051
+     - 0.230
    * - pdm first above half the supply (us)
-     - 798.6
-     - 352.2
-     - 223.1
+     - 780.2
+     - 355.0
+     - 220.9
    * - supply there (V)
-     - 0.798
-     - 0.423
-     - 0.294
+     - 0.780
+     - 0.426
+     - 0.292
    * - first reversal at the top (us)
-     - 821.3
-     - 580.2
-     - 452.1
+     - 802.5
+     - 569.3
+     - 449.1
    * - supply there (V)
-     - 0.821
-     - 0.696
-     - 0.597
+     - 0.802
+     - 0.683
+     - 0.593
    * - time pdm is high before it, from 0.1 V of supply (us)
-     - 16.1
-     - 204.9
-     - 272.6
+     - 15.2
+     - 145.7
+     - 278.6
    * - third rising slope edge (us)
-     - 856.9
-     - 617.4
-     - 682.8
+     - 833.3
+     - 599.5
+     - 940.6
    * - supply there (V)
-     - 0.857
-     - 0.741
-     - 0.901
+     - 0.833
+     - 0.719
+     - 1.240
    * - carrier at the end of the run (kHz)
-     - 79.4
-     - 96.5
-     - 110.8
+     - 81.4
+     - 93.0
+     - 99.4
    * - zero-input duty at the end of the run (%)
-     - 51.13
-     - 49.92
-     - 48.55
+     - 51.32
+     - 50.28
+     - 49.29
 
 .. end generated
 
@@ -1240,25 +1254,25 @@ within 1 pp.
      - tt
      - ff_hot
    * - zero-input duty before the overloads (%)
-     - 51.13
-     - 49.92
-     - 48.56
+     - 51.32
+     - 50.29
+     - 49.30
    * - duty during +4 uA (%)
      - 100.00
      - 100.00
      - 100.00
    * - periods without a pulse during +4 uA
      - 4
-     - 5
-     - 6
-   * - whole periods in +4 uA
      - 4
      - 5
-     - 6
+   * - whole periods in +4 uA
+     - 4
+     - 4
+     - 5
    * - recovery after +4 uA (us)
-     - 16.3
-     - 16.1
      - 0.0
+     - 11.7
+     - 4.5
    * - duty during -4 uA (%)
      - 0.00
      - 0.00
@@ -1272,9 +1286,9 @@ within 1 pp.
      - 4
      - 5
    * - recovery after -4 uA (us)
-     - 7.2
-     - 11.6
+     - 11.0
      - 2.2
+     - 5.8
 
 .. end generated
 
@@ -1373,45 +1387,53 @@ dr_analytic_db. The shot floor of the compared currents alone would allow
      - tt (pA/rtHz, share)
      - ff_hot (pA/rtHz, share)
    * - top reversal, sampled
-     - 54.7 (55.7%)
-     - 55.7 (57.6%)
-     - 55.5 (57.0%)
-   * - output crossing, sampled
-     - 45.8 (39.0%)
-     - 44.8 (37.2%)
-     - 45.2 (37.9%)
+     - 30.6 (54.2%)
+     - 35.4 (52.8%)
+     - 38.3 (60.2%)
+   * - falling crossing, sampled
+     - 18.2 (19.1%)
+     - 24.0 (24.3%)
+     - 20.4 (17.2%)
+   * - rising crossing, sampled
+     - 17.4 (17.6%)
+     - 19.4 (15.8%)
+     - 19.5 (15.6%)
    * - bottom reversal, sampled
-     - 11.6 (2.5%)
-     - 11.9 (2.6%)
-     - 12.3 (2.8%)
+     - 3.8 (0.82%)
+     - 4.7 (0.93%)
+     - 4.9 (0.98%)
    * - capacitor, both legs
-     - 11.2 (2.3%)
-     - 10.6 (2.1%)
-     - 10.1 (1.9%)
+     - 10.9 (6.8%)
+     - 11.0 (5.1%)
+     - 10.8 (4.8%)
    * - Itri copies, in band
-     - 3.7 (0.25%)
-     - 3.7 (0.25%)
-     - 3.8 (0.26%)
+     - 3.9 (0.86%)
+     - 4.0 (0.66%)
+     - 4.4 (0.78%)
    * - ratio group, in band
-     - 2.6 (0.12%)
-     - 2.5 (0.12%)
-     - 2.5 (0.12%)
+     - 3.0 (0.53%)
+     - 3.0 (0.37%)
+     - 2.9 (0.35%)
    * - input amplifier, in band
-     - 1.1 (0.02%)
-     - 1.1 (0.02%)
-     - 1.2 (0.03%)
+     - 1.1 (0.07%)
+     - 1.1 (0.05%)
+     - 1.2 (0.06%)
    * - total
-     - 73.3
-     - 73.4
-     - 73.4
+     - 41.6
+     - 48.7
+     - 49.3
    * - in 100 Hz to 8 kHz (nA rms)
-     - 6.51
-     - 6.53
-     - 6.53
-   * - dynamic range (dB)
-     - 46.7
-     - 46.7
-     - 46.7
+     - 3.70
+     - 4.33
+     - 4.39
+   * - dynamic range, analytic (dB)
+     - 51.6
+     - 50.3
+     - 50.2
+   * - dynamic range, spectrum of the model's pulse train (dB)
+     - 51.5
+     - 50.2
+     - 50.4
 
 .. end generated
 
@@ -1434,29 +1456,29 @@ transistor run at the same corner (preset start, input stepped through 0,
      - tt
      - ff_hot
    * - zero-input duty (%)
-     - 50.28 / 51.13
-     - 49.50 / 49.92
-     - 48.38 / 48.56
+     - 49.23 / 51.32
+     - 48.77 / 50.29
+     - 48.18 / 49.30
    * - carrier (kHz)
-     - 79.6 / 79.4
-     - 96.6 / 96.5
-     - 111.3 / 110.8
+     - 81.7 / 81.4
+     - 93.4 / 93.0
+     - 99.9 / 99.4
    * - duty at -1.6 uA (%)
-     - 10.70 / 10.55
-     - 11.57 / 11.00
-     - 11.85 / 10.70
+     - 11.48 / 13.04
+     - 12.30 / 13.61
+     - 12.84 / 13.84
    * - duty at +1.6 uA (%)
-     - 90.10 / 91.66
-     - 87.72 / 89.00
-     - 85.65 / 87.07
+     - 87.35 / 89.64
+     - 85.59 / 87.32
+     - 84.20 / 85.70
    * - gain (%/uA)
-     - 24.81 / 25.35
-     - 23.80 / 24.37
-     - 23.06 / 23.87
+     - 23.71 / 23.94
+     - 22.90 / 23.03
+     - 22.30 / 22.45
    * - h2, h3, h5 of the model (% of duty)
-     - 0.181, 0.290, 0.157
-     - 0.127, 0.131, 0.111
-     - 0.227, 0.042, 0.096
+     - 0.108, 0.023, 0.011
+     - 0.099, 0.019, 0.026
+     - 0.162, 0.008, 0.071
 
 .. end generated
 
@@ -1485,8 +1507,11 @@ best figure. The other stretch row, THD below 1%, is met at every corner:
   there; at tt and ff_hot both peaks keep a pulse and a gap in every period
   (full_scale bench of the signoff run, design note on the pulses lost at the
   full-scale peaks).
+- Carrier at the slow process, 1.0 V and 70 C: 74.5 kHz, below 75 kHz (zero
+  bench of ``make temperature``, not a signoff corner; design note on the
+  carrier at the slow process, 1.0 V and 70 C).
 - Slow supply ramp: with the supply and bias currents rising over 1 ms, pdm is
-  high for up to @SLOW@ us before the first carrier period (``make
+  high for up to 278.6 us (ff_hot) before the first carrier period (``make
   startup_slow``, design note on the slow supply ramp). The power-up hold
   holds only for a supply that rises in about 10 us.
 - Source impedance: a source with less than 20 MOhm to vss moves the

@@ -13,7 +13,8 @@ of the plan for the model. Rows 39 to 41 are failures that the datasheet's
 sweeps found, with the extracted integrator core, the other blocks on the
 schematic and, for row 41, the model. Rows 42 and 43 are the findings R4 and R5
 of the review of the plan for revision 2 (PDM modulator architecture, section
-Revision 2, subsection Noise: the sampled terms). "The fifth whole run" is
+Revision 2, subsection Noise: the sampled terms), and row 44 a failure that
+the datasheet's sweeps found on this revision. "The fifth whole run" is
 `signoff run signoff/pdm.toml` on the revision that this table describes,
 with the extracted integrator core, the other blocks on the schematic and the
 real-number model, the run that the datasheet and the README name. "The fourth whole run" is the signoff run of
@@ -568,7 +569,8 @@ run and printed at every corner, but it gates nothing until it is met.
      - serious for a slow supply
      - Not fixed in this revision. The hold should last until the first
        reversal at the top (design note on the slow supply ramp).
-     - startup_slow bench, ``make startup_slow``, in the datasheet.
+     - startup_slow bench, ``make startup_slow``, in the datasheet: 15.2,
+       145.7 and 278.6 us on this revision.
    * - 40
      - datasheet sweeps
      - A signal source with 15 MOhm to vss. The summing node sits at 0.30
@@ -626,3 +628,15 @@ run and printed at every corner, but it gates nothing until it is met.
      - bow 1.24, 0.84 and 0.43%, ramp_bow_up 1.97, 1.41 and 0.57%, ramp_bow_down 0.09, 0.84 and 1.36% and duty_zero
        51.32, 50.28 and 49.29% (ss_cold, tt, ff_hot) in the fifth whole run, with the filter
        in.
+   * - 44
+     - datasheet sweeps
+     - The zero bench at the slow process, 1.0 V and 70 C gives a carrier of
+       74.5 kHz. The carrier falls by 8.5 to 8.9% from 0 to 70 C at every
+       process since the integrator and window changes of this revision,
+       and the wider span lowered it by about 7%.
+     - serious
+     - Not fixed in this revision. The coefficient was not traced to its
+       device; raising xmt4 against xmt3 by about 5% would restore the
+       margin (design note on the carrier at the slow process, 1.0 V and
+       70 C).
+     - ``make temperature`` in the datasheet, and signoff/pending.

@@ -376,10 +376,10 @@ def against(points, label, labels, path, title):
     plt.close(figure)
 
 
-NOISE_TERMS = (("reversal_top", "top reversal, sampled"), ("crossing", "output crossing, sampled"),
-               ("reversal_bottom", "bottom reversal, sampled"), ("capacitor", "capacitor, both legs"),
-               ("copies", "Itri copies, in band"), ("ratio_group", "ratio group, in band"),
-               ("amplifier", "input amplifier, in band"))
+NOISE_TERMS = (("reversal_top", "top reversal, sampled"), ("crossing_down", "falling crossing, sampled"),
+               ("crossing_up", "rising crossing, sampled"), ("reversal_bottom", "bottom reversal, sampled"),
+               ("capacitor", "capacitor, both legs"), ("copies", "Itri copies, in band"),
+               ("ratio_group", "ratio group, in band"), ("amplifier", "input amplifier, in band"))
 
 
 def share(percent):
@@ -393,7 +393,9 @@ def noise_table(model):
                                for corner in CORNERS])
     rows.append(["total"] + [f"{model[corner]['noise_total_pa_rthz']:.1f}" for corner in CORNERS])
     rows.append(["in 100 Hz to 8 kHz (nA rms)"] + [f"{model[corner]['noise_total_na_rms']:.2f}" for corner in CORNERS])
-    rows.append(["dynamic range (dB)"] + [f"{model[corner]['dr_db']:.1f}" for corner in CORNERS])
+    rows.append(["dynamic range, analytic (dB)"] + [f"{model[corner]['dr_analytic_db']:.1f}" for corner in CORNERS])
+    rows.append(["dynamic range, spectrum of the model's pulse train (dB)"]
+                + [f"{model[corner]['dr_db']:.1f}" for corner in CORNERS])
     header = ["term"] + [f"{corner} (pA/rtHz, share)" for corner in CORNERS]
     return list_table("Input-referred noise, model bench", header, rows)
 

@@ -219,3 +219,32 @@ def test_characteristics_of_one_corner_give_only_typ(tmp_path):
     rows = {"tone_thd": {"name": "tone_thd", "figure": "tone.thd_pct", "max": 3}}
     values = datasheet.read_values(write_values(tmp_path / "values.csv", ["tone_thd,tt,0.795589,%,schematic"]))
     assert datasheet.characteristics(values, rows, datasheet.view)[0][3:6] == ["", "0.80", ""]
+
+
+# noise table
+
+def noise_figures(top):
+    figures = {"noise_total_pa_rthz": 48.7, "noise_total_na_rms": 4.33, "dr_db": 50.2, "dr_analytic_db": 50.3}
+    for key, _ in datasheet.NOISE_TERMS:
+        figures[f"noise_{key}_pa_rthz"] = 1.0
+        figures[f"noise_{key}_share_pct"] = 0.5
+    figures["noise_reversal_top_pa_rthz"] = top
+    figures["noise_reversal_top_share_pct"] = 52.83
+    return figures
+
+
+def test_noise_table_gives_each_crossing_and_both_ranges():
+    model = {corner: noise_figures(35.39 + k) for k, corner in enumerate(datasheet.CORNERS)}
+    model["ff_hot"]["dr_db"] = 51.5
+    text = datasheet.noise_table(model)
+    assert "falling crossing, sampled" in text and "rising crossing, sampled" in text
+    assert "35.4 (52.8%)" in text and "37.4 (52.8%)" in text
+    assert "dynamic range, analytic (dB)\n     - 50.3\n     - 50.3\n     - 50.3" in text
+    assert "pulse train (dB)\n     - 50.2\n     - 50.2\n     - 51.5" in text
+
+
+def test_noise_table_without_a_term_fails():
+    model = {corner: noise_figures(35.39) for corner in datasheet.CORNERS}
+    del model["tt"]["noise_crossing_up_share_pct"]
+    with pytest.raises(KeyError):
+        datasheet.noise_table(model)

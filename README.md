@@ -97,6 +97,8 @@ The project's own rows hold the block benches and the whole modulator to the bud
 | carrier_mismatch | sigma/mean at most 0.03 |  | 0.0260 |  | zero, 30 samples | met |
 | tone_thd_target | at most 1% |  | 0.48 |  | tone | met |
 
+The datasheet's temperature sweep (`make temperature`, outside CI) found one point outside the specification that no signoff corner holds: at the slow process, 1.0 V and 70 C the carrier is 74.5 kHz, below 75 kHz, because the carrier now falls by 8.5 to 8.9% from 0 to 70 C; signoff/pending lists it (design note on the carrier at the slow process, 1.0 V and 70 C).
+
 full_scale_peaks counts the carrier periods without a whole pulse and gap at static inputs of -2.0 and +2.0 uA, the peaks of the 4 uApp full scale. At ss_cold +2.0 uA leaves no gap in 10 of 20 periods; -2.0 uA keeps a 3.9% pulse there, and at tt and ff_hot both peaks keep a pulse and a gap (design note on the pulses lost at the full-scale peaks). power_up_hold is the highest level of pdm from the start of the supply ramp to the first rising slope edge: the output comparator holds pdm low from power-up until itri_out first wins. The crossings of the ranges (`make crossings`) and the split of the supply current and of the duty under mismatch by block were not run on this revision; the documents Crossings of the ranges and Mismatch and supply current in doc/ keep them for an earlier revision, each naming its run.
 
 ## Curves
