@@ -53,3 +53,16 @@ ithmin is now 0.7 of a unit (a pair of units in series and a stack of five) and 
 | carrier (kHz) | 81.6 | 93.3 | 99.7 |
 
 Both peaks now keep a pulse and a gap at tt and ff_hot. At ss_cold the linear extrapolation from ±1.6 uA puts +2.0 uA at 99.2%, a gap of about 100 ns, and the bench finds none in 10 of 21 periods. At -2.0 uA the same corner keeps a 4.3% pulse, so the top of the window is the short side: the zero-input duty at ss_cold is 1.4 points above 50% and 2.1 points above ff_hot's. A wider span would give ss_cold its gap, but step_positive at ff_hot, 0.65 points above its limit, falls by about 0.4 points for each further 1% of span. The full scale therefore needs the zero-input duty's spread over the corners narrowed first (its process part is about 1.9 points from ss to ff, its temperature and supply parts about 0.6 points each, datasheet, Carrier and duty against supply and temperature), and that was not traced in this revision. The project row full_scale_peaks holds the figure at every corner and stays in signoff/pending at ss_cold.
+
+## This revision
+
+The 2/5 segments of the itri_out diode and copy were put back to 4/10, because they doubled the output comparator's share of the duty under mismatch (note "Mismatch rows after the wider span and the faster output comparison"); the other changes of attempt 1 stay. The signoff run of this revision (`signoff run signoff/pdm.toml`, schematic blocks with the extracted integrator core) gives:
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| duty at -2.0 uA (%) | 3.90 | 4.60 | 4.71 |
+| duty at +2.0 uA (%) | 100 | 96.86 | 94.83 |
+| full_scale_peaks, periods without a whole pulse and gap | 10 of 20 | 0 of 24 | 0 of 26 |
+| output_skew (ns), at most 25 | 9.0 | 3.3 | 19.6 |
+
+The crossing ff_hot_passive_slow, at which the output comparator's skew once reached 48.7 ns (note "Output comparator: edge asymmetry"), was not run on this comparator (`make crossings`, outside CI).
