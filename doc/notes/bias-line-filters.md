@@ -34,6 +34,6 @@ The vref follower's own loop devices (xmfl, xmflb, xmf, xmfx) then made 66% of t
 
 ## Failure
 
-`signoff sim signoff/pdm.toml model --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/h5/a1_rows` (schematic blocks, extracted core) stopped in the block runs at every corner. The window bench switches iref on at 10.1 us and expects the latch set by Ithmin before the first triangle at 12 us, but with 7 to 15 pF on the lines the 0.475 uA reference alone needs about 5 us to charge them, and the filter's time constant adds about 10 us more. At tt and ff_hot its measures found no set and no top decision. At ss_cold the integrator bench found the first reversals only after 90 us and no whole period before its end. Any useful capacitance on the bias lines conflicts with the first ramp starting within about 1 us of Ithmin, so a filter there needs a start-up bypass or a power-on sequence that waits for the lines (architecture, section "Revision 2", subsection "Power-on, brown-out and standby"). The change was reverted.
+`signoff sim signoff/pdm.toml model --corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/h5/a1_rows` (schematic blocks, extracted core) stopped in the block runs at every corner. The window bench switches iref on at 10.1 us and expects the latch set by Ithmin before the first triangle at 12 us, but with 7 to 15 pF on the lines the 0.475 uA reference alone needs about 5 us to charge them, and the filter's time constant adds about 10 us more. At tt and ff_hot its measures found no set and no top decision. At ss_cold the integrator bench found the first reversals only after 90 us and no whole period before its end. Any useful capacitance on the bias lines conflicts with the first ramp starting within about 1 us of Ithmin, so a filter there needs a start-up bypass or a power-on sequence that waits for the lines (architecture, section "Revision 2", subsection "Power-on, brown-out and standby"). The change was reverted. This was the first of the three attempts toward the stretch row's 70 dB, and because the block benches that the model reads failed at every corner, it has no model bench figure at any corner; the estimate above at tt is its only figure.
 
 The estimate with the vb filter alone gave 51.6 dB (note "Filter on the vref follower's reference"), so the filters on nbias and pbias themselves were worth only 0.2 to 0.3 dB at tt. Most of the references' noise reached the decisions through xmvb and vb, not through the thresholds.
