@@ -439,7 +439,9 @@ run and printed at every corner, but it gates nothing until it is met.
        project keeps an equal copy. The model bench's rows stand second.
      - the lock check. The fourth whole run took 22 min 37 s for all of
        .ci/run on 8 cores, with 878 s for the rows of signoff/pdm.toml and
-       194 s for its faults.
+       194 s for its faults. On this revision, with the full_scale bench at
+       the top of the project's rows, .ci/run on a clean clone took 29 min
+       34 s, with 1164 s for the rows and 270 s for the faults.
    * - 29
      - review of the drawn core (D2)
      - The ramp bow is corrected at the wrong depth: the lag capacitor xcvb

@@ -38,7 +38,7 @@ The model bench (`model` in signoff/pdm.toml, scripts/model_bench.py) is one com
 
 ## Results
 
-The figures come from one `signoff run signoff/pdm.toml` on this revision (build/signoff/pdm, 8 cores, with the datasheet's sweeps running beside it), with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. It ended SIGNOFF OPEN: every row is met except the two that signoff/pending lists, the stretch row dynamic_range and the project's row full_scale_peaks at ss_cold, and both planted faults in it were caught. The rows whose bench is model come from the real-number model in Icarus, fitted from block runs at the same corner in the same run. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
+The figures come from one `signoff run signoff/pdm.toml` on this revision (build/signoff/pdm, 8 cores, with the datasheet's sweeps running beside it), with the extracted integrator core and the other blocks on the schematic, with junction areas, simulated in ngspice 45 with the kit's models. It ended SIGNOFF OPEN: every row is met except the stretch row dynamic_range and the project's row full_scale_peaks at ss_cold, both listed in signoff/pending, and both planted faults in it were caught. `.ci/run` on a clean clone of this design with an empty HOME repeated it with the same figures (exit 0 in 29 min 34 s on 8 cores, 364 tests). The rows whose bench is model come from the real-number model in Icarus, fitted from block runs at the same corner in the same run. The corners are tt (1.2 V, 27 C), ss_cold (slow, 1.0 V, 0 C) and ff_hot (fast, 1.32 V, 70 C).
 
 | Row | Limit | ss_cold | tt | ff_hot | Bench | State |
 |---|---|---|---|---|---|---|
